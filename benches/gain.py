@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# gain.py   Held-state and rotating gain of vitora
+# ==============================================================================
+"""Held-state gains on vitora_core and the rotating gain of vitora.
+
+Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDL and SIGNOFF_POLARITY describe the run.
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+PERIOD = 1 / 64e3
+IMBALANCE = 0.016
+EXCITATION = 2.5
+REVERSAL_EDGE = 0.2e-6
+
+# Rising clock edges are numbered from 1 at PERIOD/2. The first window opens
+# once the bias, the polarity load at edge 3 and two clocks of settling are
+# over; the second opens two periods after the reversal.
+FIRST_WINDOW_EDGE = 5
+WINDOW_PERIODS = 16
+GAP_PERIODS = 2
+
+
+def edge(number, shift=0):
+    return PERIOD / 2 + (number - 1 + shift) * PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Simulator
+# ------------------------------------------------------------------------------
+
+
+def write_spiceinit(folder, root):
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(models, name)}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath {root} )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, name, deck):
+    """Run one deck in batch mode; returns its output and CPU seconds."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(text)
+    lowered = text.lower()
+    failed = (result.returncode != 0
+              or any(line.lstrip().startswith("error") for line in lowered.splitlines())
+              or "timestep too small" in lowered
+              or "aborted" in lowered)
+    if failed:
+        raise measure.MeasureError(f"ngspice run {name} failed, see {name}.log")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result.stdout, cpu
+
+
+def header(root):
+    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"])
+
+
+# ------------------------------------------------------------------------------
+# Held states on vitora_core
+# ------------------------------------------------------------------------------
+
+
+def held_deck(root, polarity):
+    """The held bench's own deck, at the run's polarity."""
+    with open(os.path.join(root, "benches", "held.sp")) as handle:
+        lines = handle.read().splitlines()
+    if ".param polarity = 0" not in lines:
+        raise measure.MeasureError("held.sp has no polarity parameter")
+    lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
+             for line in lines[1:]]
+    return "\n".join(["* held-state gains of vitora_core", header(root)] + lines) + "\n"
+
+
+def held_gains(stdout):
+    names = [f"held_gain_{state}" for state in range(8)]
+    values = measure.read_figures(stdout, names)
+    return [values[name] for name in names]
+
+
+# ------------------------------------------------------------------------------
+# Rotating transient on vitora
+# ------------------------------------------------------------------------------
+
+
+def windows(shift):
+    first = (edge(FIRST_WINDOW_EDGE, shift), edge(FIRST_WINDOW_EDGE + WINDOW_PERIODS, shift))
+    reversal = edge(FIRST_WINDOW_EDGE + WINDOW_PERIODS)
+    start = FIRST_WINDOW_EDGE + WINDOW_PERIODS + GAP_PERIODS
+    second = (edge(start, shift), edge(start + WINDOW_PERIODS, shift))
+    return first, second, reversal
+
+
+def rotating_deck(root, polarity, vddl, stop, data):
+    _, _, reversal = windows(0)
+    lines = [
+        "* rotating gain of vitora",
+        header(root),
+        ".include benches/bridge.inc",
+        ".include spice/vitora_core.sp",
+        ".include spice/vitora.sp",
+        "Vdda vdda 0 {vdd}",
+        "Vddl vddl 0 {vddl}",
+        "",
+        "* bridge excitation, reversed on a clock edge",
+        f"Vexp exc_p 0 pwl(0 {EXCITATION} {reversal:.9g} {EXCITATION} "
+        f"{reversal + REVERSAL_EDGE:.9g} 0)",
+        f"Vexn exc_n 0 pwl(0 0 {reversal:.9g} 0 {reversal + REVERSAL_EDGE:.9g} {EXCITATION})",
+        f"Xbridge exc_p exc_n inp inn 0 bench_bridge x={IMBALANCE}",
+        "",
+        "* logic pins through kit buffers",
+        f"Vclk clk_src 0 pulse(0 {vddl} {PERIOD / 2 - 1e-9:.9g} 2n 2n {PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})",
+        f"Ven en_src 0 pwl(0 0 2u 0 2.002u {vddl})",
+        f"Vpol pol_src 0 {vddl if polarity else 0}",
+        "Vtest test_src 0 0",
+        "Vstrobe strobe_src 0 0",
+        "Xbclk clk clk_src vddl 0 sg13g2_buf_1",
+        "Xben en en_src vddl 0 sg13g2_buf_1",
+        "Xbpol pol pol_src vddl 0 sg13g2_buf_1",
+        "Xbtest test test_src vddl 0 sg13g2_buf_1",
+        "Xbstrobe strobe strobe_src vddl 0 sg13g2_buf_1",
+        "",
+        "XCp outp 0 cap_cmim w=36.5u l=36.5u",
+        "XCn outn 0 cap_cmim w=36.5u l=36.5u",
+        "Xdut inp inn outp outn clk en pol test strobe vdda vddl 0 vitora",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(outp) v(outn) v(inp) v(inn) i(vdda) " + " ".join(f"v(xdut.c_{k})" for k in range(8)),
+        f"tran 0.1u {stop:.9g}",
+        "let vo = v(outp) - v(outn)",
+        "let vi = v(inp) - v(inn)",
+        "let idd = -i(vdda)",
+        f"wrdata {data} vo vi idd " + " ".join(f"v(xdut.c_{k})" for k in range(8)),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def rotating(data, vddl, shift):
+    names = ["vo", "vi", "idd"] + [f"c{k}" for k in range(8)]
+    wave = measure.read_wrdata(data, names)
+    t = wave["time"]
+    first, second, _ = windows(shift)
+    out_p = measure.window_average(t, wave["vo"], *first)
+    in_p = measure.window_average(t, wave["vi"], *first)
+    out_n = measure.window_average(t, wave["vo"], *second)
+    in_n = measure.window_average(t, wave["vi"], *second)
+    idd = (measure.window_average(t, wave["idd"], *first)
+           + measure.window_average(t, wave["idd"], *second)) / 2
+    gain = measure.slope(out_p, in_p, out_n, in_n)
+
+    lines = [wave[f"c{k}"] for k in range(8)]
+    states = []
+    signs = []
+    for start, stop in (first, second):
+        edges = [start + n * PERIOD for n in range(WINDOW_PERIODS + 1)]
+        edges[-1] = stop
+        states.append(measure.held_states(t, lines, edges, vddl / 2))
+        signs += measure.rotation_signs(t, wave["vo"], edges)
+    errors = sum(measure.rotation_errors(part) for part in states)
+    return {"gain": gain, "out_p": out_p, "in_p": in_p, "idd": idd,
+            "rotation_errors": errors, "signs": signs}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--shift", type=int, default=0,
+                        help="open both windows this many periods later")
+    parser.add_argument("--slice", type=float, default=0,
+                        help="only time a transient of this many seconds")
+    parser.add_argument("--skip-held", action="store_true")
+    args = parser.parse_args(argv)
+
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.environ["SIGNOFF_DIR"]
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    polarity = int(os.environ.get("SIGNOFF_POLARITY", "0"))
+    expected = -7.0 if polarity else 7.0
+    write_spiceinit(folder, root)
+
+    try:
+        if args.slice:
+            data = os.path.join(folder, "slice.data")
+            _, cpu = run_ngspice(folder, "slice", rotating_deck(root, polarity, vddl, args.slice, data))
+            print(f"slice_cpu_s = {cpu:.1f}")
+            return 0
+
+        held = None
+        if not args.skip_held:
+            stdout, _ = run_ngspice(folder, "held", held_deck(root, polarity))
+            held = held_gains(stdout)
+
+        _, second, _ = windows(args.shift)
+        data = os.path.join(folder, "rotating.data")
+        _, cpu = run_ngspice(folder, "rotating",
+                             rotating_deck(root, polarity, vddl, second[1] + 0.5e-6, data))
+        result = rotating(data, vddl, args.shift)
+    except measure.MeasureError as error:
+        print(f"gain: {error}", file=sys.stderr)
+        return 1
+
+    gain = result["gain"]
+    if held is not None:
+        for state, value in enumerate(held):
+            print(f"held_gain_{state} = {value:.7f}")
+        held_mean = sum(held) / len(held)
+        print(f"held_mean_gain = {held_mean:.7f}")
+        print(f"held_vs_rot_pct = {measure.error_pct(held_mean, gain):.5f}")
+    print(f"rotating_gain = {gain:.7f}")
+    print(f"gain_err_pct = {measure.error_pct(gain, expected):.5f}")
+    print(f"idd_ua = {result['idd'] * 1e6:.2f}")
+    print(f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.1f}")
+    print(f"rotation_errors = {result['rotation_errors']}")
+    for number, sign in enumerate(result["signs"], 1):
+        print(f"rotation_sign_{number} = {sign}")
+    print(f"rotating_cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

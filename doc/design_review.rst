@@ -1,0 +1,147 @@
+.. ============================================================================
+.. design_review.rst   Review of the vitora plan and its follow-up
+.. ============================================================================
+
+=======================
+vitora plan review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below was
+shown with a concrete failing case, and the plan was changed before any
+circuit was drawn. The table gives the case, its severity, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Broken at one inverting input with the other op-amp closed, the ring
+       loop crosses near a gain of 2.6 and reads about 100 degrees while the
+       common-mode follower loop has 45.
+     - high
+     - The loop bench breaks the common-mode loop, the differential loop and
+       each op-amp alone in every state, and the row takes the worst.
+     - loop bench, row phase_margin. The copy with a third of the Miller
+       capacitor is not planted yet (pending).
+   * - R2
+     - A model with linear settling returns the mean of the held gains, so
+       it cannot show the dynamic error of the state changes.
+     - high
+     - The dynamic error is budgeted as an area of 0.01 %. The model takes
+       the error area of one state change from a block run.
+     - Not built yet: the model and the three-times dead-time copy are
+       pending.
+   * - R3
+     - A gain window that opens on the excitation reversal reads 0.22 % low.
+     - medium
+     - The reversal is on a clock edge and the second window opens two
+       periods later. The first window opens after the bias, the polarity
+       load and two clocks of settling.
+     - gain bench window timing. The run with both windows one period later
+       (gain.py --shift 1) is recorded in the design notes.
+   * - R4
+     - The polarity was loaded only at a rotation boundary, so the first
+       rotation after enable ran with the wrong sign.
+     - high
+     - After release the state holds at 0 while the synchronisers fill, then
+       the polarity is loaded and rotation starts.
+     - gain bench prints the sign of each rotation's average (rotation_sign_N)
+       at both polarities. The sequencer bench case is pending.
+   * - R5
+     - A one-hot ring register never leaves an illegal state; two adjacent
+       lines short outp to outn.
+     - high
+     - The state is a 3-bit counter and the one-hot lines are registered
+       from its next state.
+     - The Icarus start-from-every-value bench is pending.
+   * - R6
+     - The bias enable needed the clock, and the start-up figure could not
+       see a bias that never starts.
+     - high
+     - en drives the bias through its own switch driver. The figure is the
+       deviation from an operating point solved at the intended state, and
+       the start-up branch current is printed.
+     - startup bench, row startup. The opened start-up branch was run by
+       hand at slow (design notes); its planted fault is pending.
+   * - R7
+     - A strobe shorter than a clock period was lost by a plain synchroniser.
+     - medium
+     - Each strobe toggles a flip-flop clocked by the strobe, and the toggle
+       is synchronised.
+     - Implemented in the sequencer RTL. The Icarus bench with 1000 short
+       strobes is pending.
+   * - R8
+     - The level shifter was sized at the wrong corner and had no bench.
+     - medium
+     - A switch bench drives one driver from a kit flip-flop and prints flip,
+       delays and overlap, at the corners and at the sf crossing.
+     - switch bench; the sf crossing run is recorded in the design notes.
+   * - R9
+     - The gain runs were about 2.6 times heavier than planned.
+     - high
+     - Eight registered one-hot lines drive the 48 controls through kit
+       buffers.
+     - Device count and the timed 20 us slices are in the README.
+   * - R10
+     - The op-amp was sized for 17.5 kohm and a 2 MHz unity-gain frequency.
+     - medium
+     - At least 94 dB into 8.75 kohm at every corner and 2.6 MHz at slow.
+     - opamp bench; the in-place differential gain at fast is recorded in the
+       design notes.
+   * - R11
+     - Sense taps on the unit heads pick up the p current.
+     - medium
+     - Star point at each node in the layout.
+     - Not built yet: the ring layout is pending.
+   * - R12
+     - At reltol 1e-3 a 1.25 V node converges to 1.25 mV.
+     - medium
+     - The gain transient runs with method=gear and reltol=1e-4.
+     - The typical gain run at reltol 1e-5 is recorded in the design notes.
+
+2 Second review
+===============
+
+Three further cases were found by reading the plan and the specification.
+They are entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A ring that never rotates passes every transistor row, because
+       without mismatch every state has a gain of 7.
+     - high
+     - The gain transient records the force-switch control lines and counts
+       every clock period in the windows whose state is not the next one.
+     - own row rotation (gain.rotation_errors at most 0), both polarities.
+   * - S2
+     - A polarity multiplexer that never crosses passes rows that take the
+       magnitude of the gain.
+     - high
+     - The expected gain is +7 at polarity 0 and -7 at polarity 1, and every
+       error is taken from the signed slope.
+     - gain bench (gain_err_pct, held_vs_rot_pct); unit tests of the signed
+       error.
+   * - S3
+     - Phase margin at zero input hides the worst case, because the output
+       current at 50 mV lowers the second pole.
+     - medium
+     - The loop bench runs at -50, 0 and +50 mV and takes the worst.
+     - loop bench, row phase_margin.
