@@ -15,6 +15,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import held  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1 / 64e3
@@ -92,12 +93,6 @@ def held_deck(root, polarity):
     return "\n".join(["* held-state gains of vitora_core", header(root)] + lines) + "\n"
 
 
-def held_gains(stdout):
-    names = [f"held_gain_{state}" for state in range(8)]
-    values = measure.read_figures(stdout, names)
-    return [values[name] for name in names]
-
-
 # ------------------------------------------------------------------------------
 # Rotating transient on vitora
 # ------------------------------------------------------------------------------
@@ -111,6 +106,27 @@ def windows(shift):
     return first, second, reversal
 
 
+def clock_source(vddl, stop):
+    """64 kHz clock with 2 ns edges, each rising edge in ten segments.
+
+    The corners of a PWL are breakpoints, so the solver steps through the
+    flip-flops' switching. With one 2 ns segment and a 1 us maximum step, the
+    one-hot register once captured a wrong state in ngspice.
+    """
+    points = [(0.0, 0.0)]
+    rise = PERIOD / 2 - 1e-9
+    while rise < stop:
+        points += [(rise + n * 0.2e-9, vddl * n / 10) for n in range(11)]
+        fall = rise + PERIOD / 2
+        points += [(fall, vddl), (fall + 2e-9, 0.0)]
+        rise += PERIOD
+    pairs = [f"{time:.12g} {level:.6g}" for time, level in points]
+    lines = ["Vclk clk_src 0 pwl("]
+    lines += ["+ " + " ".join(pairs[n:n + 6]) for n in range(0, len(pairs), 6)]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
 def rotating_deck(root, polarity, vddl, stop, data):
     _, _, reversal = windows(0)
     lines = [
@@ -119,18 +135,20 @@ def rotating_deck(root, polarity, vddl, stop, data):
         ".include benches/bridge.inc",
         ".include spice/vitora_core.sp",
         ".include spice/vitora.sp",
-        "Vdda vdda 0 {vdd}",
-        "Vddl vddl 0 {vddl}",
+        "",
+        "* supplies ramp from zero, so the run needs no operating point",
+        "Vdda vdda 0 pwl(0 0 1u {vdd})",
+        "Vddl vddl 0 pwl(0 0 1u {vddl})",
         "",
         "* bridge excitation, reversed on a clock edge",
-        f"Vexp exc_p 0 pwl(0 {EXCITATION} {reversal:.9g} {EXCITATION} "
+        f"Vexp exc_p 0 pwl(0 0 1u {EXCITATION} {reversal:.9g} {EXCITATION} "
         f"{reversal + REVERSAL_EDGE:.9g} 0)",
         f"Vexn exc_n 0 pwl(0 0 {reversal:.9g} 0 {reversal + REVERSAL_EDGE:.9g} {EXCITATION})",
         f"Xbridge exc_p exc_n inp inn 0 bench_bridge x={IMBALANCE}",
         "",
         "* logic pins through kit buffers",
-        f"Vclk clk_src 0 pulse(0 {vddl} {PERIOD / 2 - 1e-9:.9g} 2n 2n {PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})",
-        f"Ven en_src 0 pwl(0 0 2u 0 2.002u {vddl})",
+        clock_source(vddl, stop),
+        f"Ven en_src 0 pwl(0 0 3u 0 3.002u {vddl})",
         f"Vpol pol_src 0 {vddl if polarity else 0}",
         "Vtest test_src 0 0",
         "Vstrobe strobe_src 0 0",
@@ -148,10 +166,10 @@ def rotating_deck(root, polarity, vddl, stop, data):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(outp) v(outn) v(inp) v(inn) i(vdda) " + " ".join(f"v(xdut.c_{k})" for k in range(8)),
-        f"tran 0.1u {stop:.9g}",
+        f"tran 1u {stop:.9g} 0 1u uic",
         "let vo = v(outp) - v(outn)",
         "let vi = v(inp) - v(inn)",
-        "let idd = -i(vdda)",
+        "let idd = 0 - vdda#branch",
         f"wrdata {data} vo vi idd " + " ".join(f"v(xdut.c_{k})" for k in range(8)),
         ".endc",
         ".end",
@@ -214,10 +232,10 @@ def main(argv=None):
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        held = None
+        held_values = None
         if not args.skip_held:
-            stdout, _ = run_ngspice(folder, "held", held_deck(root, polarity))
-            held = held_gains(stdout)
+            run_ngspice(folder, "held", held_deck(root, polarity))
+            held_values = held.held_gains(os.path.join(folder, "held.data"))
 
         _, second, _ = windows(args.shift)
         data = os.path.join(folder, "rotating.data")
@@ -229,16 +247,14 @@ def main(argv=None):
         return 1
 
     gain = result["gain"]
-    if held is not None:
-        for state, value in enumerate(held):
-            print(f"held_gain_{state} = {value:.7f}")
-        held_mean = sum(held) / len(held)
-        print(f"held_mean_gain = {held_mean:.7f}")
+    if held_values is not None:
+        print("\n".join(held.report(held_values, expected)))
+        held_mean = sum(held_values) / len(held_values)
         print(f"held_vs_rot_pct = {measure.error_pct(held_mean, gain):.5f}")
     print(f"rotating_gain = {gain:.7f}")
     print(f"gain_err_pct = {measure.error_pct(gain, expected):.5f}")
     print(f"idd_ua = {result['idd'] * 1e6:.2f}")
-    print(f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.1f}")
+    print(f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.2f}")
     print(f"rotation_errors = {result['rotation_errors']}")
     for number, sign in enumerate(result["signs"], 1):
         print(f"rotation_sign_{number} = {sign}")

@@ -9,47 +9,48 @@ vitora held-state gains
 
 .param polarity = 0
 
-Vdda     vdda   0  {vdd}
-Vddl     vddl   0  {vddl}
-Ven      en     0  {vddl}
-Vpols    pols   0  {vddl*(1-polarity)}
-Vpolx    polx   0  {vddl*polarity}
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
 
-* bridge at +40 mV; the excitation is reversed for -40 mV
-Vexp     exc_p  0  2.5
-Vexn     exc_n  0  0
+* Supplies ramp from zero and the run starts without an operating point,
+* because the switch-driver latches defeat the DC solver under mismatch.
+Vdda     vdda   0  pwl(0 0 1u {vdd})
+Vddl     vddl   0  pwl(0 0 1u {vddl})
+Ven      en     0  pwl(0 0 1u {vddl})
+Vpols    pols   0  pwl(0 0 1u {vddl*(1-polarity)})
+Vpolx    polx   0  pwl(0 0 1u {vddl*polarity})
+
+* held state k from tfirst + k thold, for thold
+.param tfirst = 12u
+.param thold  = 16u
+Vs0      s0  0  pulse(0 {vddl} {tfirst+0*thold} 2n 2n {thold-2n} {8*thold})
+Vs1      s1  0  pulse(0 {vddl} {tfirst+1*thold} 2n 2n {thold-2n} {8*thold})
+Vs2      s2  0  pulse(0 {vddl} {tfirst+2*thold} 2n 2n {thold-2n} {8*thold})
+Vs3      s3  0  pulse(0 {vddl} {tfirst+3*thold} 2n 2n {thold-2n} {8*thold})
+Vs4      s4  0  pulse(0 {vddl} {tfirst+4*thold} 2n 2n {thold-2n} {8*thold})
+Vs5      s5  0  pulse(0 {vddl} {tfirst+5*thold} 2n 2n {thold-2n} {8*thold})
+Vs6      s6  0  pulse(0 {vddl} {tfirst+6*thold} 2n 2n {thold-2n} {8*thold})
+Vs7      s7  0  pulse(0 {vddl} {tfirst+7*thold} 2n 2n {thold-2n} {8*thold})
+
+* ------------------------------------------------------------------------------
+* Bridge
+* ------------------------------------------------------------------------------
+
+* +40 mV in the first half of each held state, -40 mV in the second
+Vexp     exc_p  0  pulse(2.5 0 {tfirst+thold/2} 200n 200n {thold/2-200n} {thold})
+Vexn     exc_n  0  pulse(0 2.5 {tfirst+thold/2} 200n 200n {thold/2-200n} {thold})
 Xbridge  exc_p exc_n inp inn 0 bench_bridge x=0.016
 
-.control
-let gains = vector(8)
-let index = 0
-foreach k 0 1 2 3 4 5 6 7
-  alterparam state = $k
-  reset
-  alter vexp dc = 2.5
-  alter vexn dc = 0
-  op
-  let out_high = v(outp) - v(outn)
-  let in_high = v(inp) - v(inn)
-  set out_high = "$&out_high"
-  set in_high = "$&in_high"
-  alter vexp dc = 0
-  alter vexn dc = 2.5
-  op
-  let gain = ($out_high - v(outp) + v(outn)) / ($in_high - v(inp) + v(inn))
-  let gains[index] = gain
-  echo "held_gain_$k = $&gain"
-  let index = index + 1
-end
+.tran 1u 141u 0 1u uic
 
-* errors against +7, or -7 with the inputs crossed
-let expected = 7 - 14 * (v(polx) > v(vddl) / 2)
-let mean_gain = mean(gains)
-let mean_err = 100 * (mean_gain / expected - 1)
-let state_err = 100 * (gains[0] / expected - 1)
-echo "held_mean_gain = $&mean_gain"
-echo "mean_err_pct = $&mean_err"
-echo "state_err_pct = $&state_err"
+.control
+run
+let vo = v(outp) - v(outn)
+let vi = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata held.data vo vi
 .endc
 
 .end

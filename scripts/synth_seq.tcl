@@ -11,9 +11,15 @@ read_liberty -lib $liberty
 read_slang rtl/vitora_seq.sv
 hierarchy -check -top vitora_seq
 synth -top vitora_seq -flatten
+
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean
+
+# A strong root buffer on each clock: driven straight from the pin through a
+# weak bench buffer, the 23 flip-flops raced at the clock edge in ngspice.
+setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/w:CLK
+clkbufmap -buf sg13g2_buf_8 X:A
 
 # One buffer for each control output, so that no port is an alias of another
 insbuf -buf sg13g2_buf_1 A X

@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_held.py   Known-answer tests of the held-state gain reader
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import held  # noqa: E402
+import measure  # noqa: E402
+
+
+def _write_held(path, gains, offset=0.002, sign=1):
+    """Held-deck waveform: each state at +40 then -40 mV, settled."""
+    rows = ["time vo vi"]
+    t = 0.0
+    rows.append(f"{t:.9e} 0 0")
+    for state, gain in enumerate(gains):
+        for half, vin in enumerate((0.04 * sign, -0.04 * sign)):
+            start = held.FIRST + held.HOLD * (state + half / 2)
+            stop = start + held.HOLD / 2
+            for time in (start + 1e-9, stop - 1e-9):
+                rows.append(f"{time:.9e} {gain * vin + offset:.9e} {vin:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_unequal_state_gains_are_read_in_order(tmp_path):
+    gains = [7 * (1 + 0.001 * k) for k in range(8)]
+    path = tmp_path / "held.data"
+    _write_held(path, gains)
+    assert held.held_gains(str(path)) == pytest.approx(gains, rel=1e-9)
+
+
+def test_reversed_levels_give_the_same_slope(tmp_path):
+    gains = [7.0 - 0.002 * k for k in range(8)]
+    path = tmp_path / "held.data"
+    _write_held(path, gains, sign=-1)
+    assert held.held_gains(str(path)) == pytest.approx(gains, rel=1e-9)
+
+
+def test_report_errors_are_signed():
+    lines = held.report([-7.007] * 8, -7.0)
+    assert "mean_err_pct = 0.10000" in lines
+    lines = held.report([7.0] * 8, -7.0)
+    assert "mean_err_pct = -200.00000" in lines
+
+
+def test_short_run_fails(tmp_path):
+    path = tmp_path / "held.data"
+    path.write_text("time vo vi\n0 0 0\n1e-5 0.28 0.04\n")
+    with pytest.raises(measure.MeasureError):
+        held.held_gains(str(path))
+
+
+def test_missing_data_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        held.held_gains(str(tmp_path / "held.data"))
