@@ -105,14 +105,12 @@ Xd_sn_7  c_sn_7 sn_g7 sn_b7 vddl vdda vss vitora_swdrv
 * Wire loads (estimates)
 * ------------------------------------------------------------------------------
 
-* Estimates until the ring is drawn: force and output lines run the length of
-* the ring, sense lines are short and shielded.
-Cw_f1    f1    vss  60f
-Cw_f2    f2    vss  60f
-Cw_outp  outp  vss  40f
-Cw_outn  outn  vss  40f
-Cw_s1    s1    vss  20f
-Cw_s2    s2    vss  20f
+* Routes between the op-amps, the polarity multiplexer and the ring pins.
+* The ring carries its own estimates along its length.
+Cw_f1    f1    vss  20f
+Cw_f2    f2    vss  20f
+Cw_s1    s1    vss  10f
+Cw_s2    s2    vss  10f
 Cw_a1    a1    vss  20f
 Cw_a2    a2    vss  20f
 

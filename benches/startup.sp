@@ -1,0 +1,164 @@
+* vitora bias start-up testbench
+* ==============================================================================
+* startup.sp   Bias start-up after a supply ramp, and power-down
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Bias with its enable driver and both op-amp loads
+* ------------------------------------------------------------------------------
+
+.subckt startup_case ctl vcm vddl vdda vdda_bias vss
+XDRV  ctl  en enb vddl vdda vss               vitora_swdrv
+XBIAS en   enb ib1 ib2 vdda_bias vss          vitora_bias
+XOP1  vcm1 vcm1 out1 ib1 vdda vss             vitora_opamp
+XOP2  vcm2 vcm2 out2 ib2 vdda vss             vitora_opamp
+RCM1  vcm  vcm1 10k
+RCM2  vcm  vcm2 10k
+.ends startup_case
+
+* ------------------------------------------------------------------------------
+* Stimuli
+* ------------------------------------------------------------------------------
+
+.param tramp = 10u
+.param edge  = 2n
+.param toff  = 60u
+
+VCM   vcm_src 0 1.25
+RCM   vcm_src vcm 1k
+
+* reference, solved from a nodeset
+VDDR  vdda_r  0 {vdd}
+VDDBR vddb_r  0 {vdd}
+VDLR  vddl_r  0 {vddl}
+RENR  vddl_r  ctl_r 100
+XREF  ctl_r vcm vddl_r vdda_r vddb_r 0 startup_case
+.nodeset v(xref.xbias.ngate)=0.9 v(xref.xbias.pgate)={vdd-1.25}
+.nodeset v(xref.en)={vdd} v(xref.enb)=0
+
+* case a, en follows vddl through the ramp
+VSA   vdda_a_src 0 pwl(0 0 {tramp} {vdd})
+VLA   vddl_a_src 0 pwl(0 0 {tramp} {vddl})
+RSA   vdda_a_src vdda_a 1
+RLA   vddl_a_src vddl_a 1
+RENA  vddl_a ctl_a 100
+XCA   ctl_a vcm vddl_a vdda_a vdda_a 0 startup_case
+
+* case b, en rises at the end of the ramp
+VSB   vdda_b_src 0 pwl(0 0 {tramp} {vdd})
+VLB   vddl_b_src 0 pwl(0 0 {tramp} {vddl})
+VENB  ctl_b_src  0 pwl(0 0 {tramp} 0 {tramp+edge} {vddl})
+RSB   vdda_b_src vdda_b 1
+RLB   vddl_b_src vddl_b 1
+RENB  ctl_b_src  ctl_b  100
+XCB   ctl_b vcm vddl_b vdda_b vdda_b 0 startup_case
+
+* case c, as case a until en falls at toff
+* The bias has a supply source of its own here, so its off current can be read.
+VSC   vdda_c_src 0 pwl(0 0 {tramp} {vdd})
+VSCB  vddb_c_src 0 pwl(0 0 {tramp} {vdd})
+VLC   vddl_c_src 0 pwl(0 0 {tramp} {vddl})
+VENC  ctl_c_src  0 pwl(0 0 {tramp} {vddl} {toff} {vddl} {toff+edge} 0)
+RSC   vdda_c_src vdda_c 1
+RSCB  vddb_c_src vddb_c 1
+RLC   vddl_c_src vddl_c 1
+RENC  ctl_c_src  ctl_c  100
+XCC   ctl_c vcm vddl_c vdda_c vddb_c 0 startup_case
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+
+.control
+
+* reference operating point
+op
+let iref     = @n.xref.xbias.xmo1.nsg13_hv_nmos[ids]
+let iref2    = @n.xref.xbias.xmo2.nsg13_hv_nmos[ids]
+let icore    = -i(vddbr)
+let ngate_r  = v(xref.xbias.ngate)
+let pgate_r  = v(xref.xbias.pgate)
+let sense_r  = v(xref.xbias.sense)
+let en_r     = v(xref.en)
+let vdda_r   = v(vdda_r)
+let ibias_ua  = 1e6*iref
+let ib2_ua    = 1e6*iref2
+let idd_core_ua = 1e6*icore
+let idd_bias_ua = 1e6*(icore + iref + iref2)
+let ref_ok   = (iref gt 1u) & (en_r gt 0.9*vdda_r) & (sense_r lt 0.5)
+echo "ibias_ua = $&ibias_ua"
+echo "ib2_ua = $&ib2_ua"
+echo "idd_core_ua = $&idd_core_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "ref_ngate_v = $&ngate_r"
+echo "ref_pgate_v = $&pgate_r"
+echo "ref_sense_v = $&sense_r"
+echo "ref_ok = $&ref_ok"
+let ihalf    = 0.5*iref
+let ilow     = 0.01*iref
+let vhalf    = 0.5*vdda_r
+set iref_s   = "$&iref"
+set ihalf_s  = "$&ihalf"
+set ilow_s   = "$&ilow"
+set vhalf_s  = "$&vhalf"
+set ok_s     = "$&ref_ok"
+
+* supply ramps
+save @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids]
+save @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]
+save @n.xca.xbias.xms3.nsg13_hv_pmos[ids] @n.xca.xbias.xms5.nsg13_hv_nmos[ids]
+save @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] @n.xcb.xbias.xms5.nsg13_hv_nmos[ids]
+save i(vscb) v(xca.en) v(xcb.en) v(xcc.en)
+tran 10n 80u
+
+meas tran a_max max @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
+meas tran a_min min @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
+meas tran b_max max @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
+meas tran b_min min @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
+meas tran a_pull find @n.xca.xbias.xms3.nsg13_hv_pmos[ids] at=80u
+meas tran a_drive find @n.xca.xbias.xms5.nsg13_hv_nmos[ids] at=80u
+meas tran b_pull find @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] at=80u
+meas tran b_drive find @n.xcb.xbias.xms5.nsg13_hv_nmos[ids] at=80u
+meas tran a_on when @n.xca.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
+meas tran b_on when @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
+meas tran b_en when v(xcb.en)=$vhalf_s rise=last
+meas tran c_en when v(xcc.en)=$vhalf_s fall=1
+meas tran c_off when @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]=$ilow_s fall=last
+meas tran c_ib find @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids] at=80u
+meas tran c_idd find i(vscb) at=80u
+
+* figures
+let iref = $iref_s
+let ref_ok = $ok_s
+let err_a = max(abs(a_max - iref), abs(a_min - iref))/iref
+let err_b = max(abs(b_max - iref), abs(b_min - iref))/iref
+let settle_a_pct = 100*err_a
+let settle_b_pct = 100*err_b
+let settle_err_pct = 100*max(err_a, err_b)
+* A reference that is not the intended state makes the deviation meaningless,
+* so it fails the figure outright.
+if ref_ok eq 0
+  let settle_err_pct = 1000
+end
+let istart_a = abs(a_pull) + abs(a_drive)
+let istart_b = abs(b_pull) + abs(b_drive)
+let istart_end_ua = 1e6*max(istart_a, istart_b)
+let istart_ratio_pct = 100*max(istart_a, istart_b)/iref
+let t_on_a_us = 1e6*a_on
+let t_on_b_ns = 1e9*(b_on - b_en)
+let t_off_ns = 1e9*(c_off - c_en)
+let ioff_ua = 1e6*c_ib
+let idd_off_ua = -1e6*c_idd
+echo "settle_a_pct = $&settle_a_pct"
+echo "settle_b_pct = $&settle_b_pct"
+echo "settle_err_pct = $&settle_err_pct"
+echo "istart_end_ua = $&istart_end_ua"
+echo "istart_ratio_pct = $&istart_ratio_pct"
+echo "t_on_a_us = $&t_on_a_us"
+echo "t_on_b_ns = $&t_on_b_ns"
+echo "t_off_ns = $&t_off_ns"
+echo "ioff_ua = $&ioff_ua"
+echo "idd_off_ua = $&idd_off_ua"
+.endc
+
+.end

@@ -1,0 +1,56 @@
+* ==============================================================================
+* vitora_swdrv.sp   Switch driver with level shifter and dead time
+* ==============================================================================
+
+.subckt vitora_swdrv in g gb vddl vdda vss
+
+* ------------------------------------------------------------------------------
+* Input inverter on vddl
+* ------------------------------------------------------------------------------
+
+XMI1  inb  in   vss   vss   sg13_lv_nmos w=1u   l=0.13u   ; thin oxide, vddl only
+XMI2  inb  in   vddl  vddl  sg13_lv_pmos w=2u   l=0.13u   ; drives one latch gate
+
+* ------------------------------------------------------------------------------
+* Level shifter latch
+* ------------------------------------------------------------------------------
+
+* The pull-downs see only vddl on their gates, so they are made wide and the
+* cross-coupled loads long. At sf, -40 C, 3.6 V and 1.08 V a pull-down sinks
+* 7.7 times the current of a fully on load at half supply.
+XML1  xb   in   vss   vss   sg13_hv_nmos w=8u   l=0.45u   ; 1.08 V gate, wins over XML3
+XML2  x    inb  vss   vss   sg13_hv_nmos w=8u   l=0.45u   ; 1.08 V gate, wins over XML4
+XML3  xb   x    vdda  vdda  sg13_hv_pmos w=1u   l=4u      ; weak load, ratioed
+XML4  x    xb   vdda  vdda  sg13_hv_pmos w=1u   l=4u      ; weak load, ratioed
+
+* ------------------------------------------------------------------------------
+* Buffers
+* ------------------------------------------------------------------------------
+
+XMB1  xn   x    vss   vss   sg13_hv_nmos w=1u   l=0.45u   ; light load on latch node
+XMB2  xn   x    vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
+XMB3  xp   xn   vss   vss   sg13_hv_nmos w=1u   l=0.45u
+XMB4  xp   xn   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
+
+* ------------------------------------------------------------------------------
+* Closing delay
+* ------------------------------------------------------------------------------
+
+* Only the rising edge of xd is used, so the closing edge alone is delayed.
+XRD   xn   rc   vss         rppd         w=0.5u l=88u     ; 45 kohm, RC 17 ns
+XCD   rc   vss              cap_cmim     w=16u  l=16u     ; about 0.38 pF
+XMD1  xd   rc   vss   vss   sg13_hv_nmos w=1u   l=1u      ; long, limits crowbar on slow edge
+XMD2  xd   rc   vdda  vdda  sg13_hv_pmos w=2u   l=1u
+
+* ------------------------------------------------------------------------------
+* Gate outputs
+* ------------------------------------------------------------------------------
+
+XMN1  gb   xp   mid   vss   sg13_hv_nmos w=2u   l=0.45u   ; nand, closing path
+XMN2  mid  xd   vss   vss   sg13_hv_nmos w=2u   l=0.45u
+XMN3  gb   xp   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u    ; opening edge, fast
+XMN4  gb   xd   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u
+XMO1  g    gb   vss   vss   sg13_hv_nmos w=2u   l=0.45u   ; opening edge, fast
+XMO2  g    gb   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u
+
+.ends vitora_swdrv
