@@ -107,18 +107,19 @@ def windows(shift):
 
 
 def clock_source(vddl, stop):
-    """64 kHz clock with 2 ns edges, each rising edge in ten segments.
+    """64 kHz clock with 2 ns edges, each written as ten PWL segments.
 
     The corners of a PWL are breakpoints, so the solver steps through the
     flip-flops' switching. With one 2 ns segment and a 1 us maximum step, the
-    one-hot register once captured a wrong state in ngspice.
+    one-hot register once captured a wrong state, and other runs stopped with
+    'timestep too small' at a clock edge.
     """
     points = [(0.0, 0.0)]
     rise = PERIOD / 2 - 1e-9
     while rise < stop:
-        points += [(rise + n * 0.2e-9, vddl * n / 10) for n in range(11)]
         fall = rise + PERIOD / 2
-        points += [(fall, vddl), (fall + 2e-9, 0.0)]
+        points += [(rise + n * 0.2e-9, vddl * n / 10) for n in range(11)]
+        points += [(fall + n * 0.2e-9, vddl * (10 - n) / 10) for n in range(11)]
         rise += PERIOD
     pairs = [f"{time:.12g} {level:.6g}" for time, level in points]
     lines = ["Vclk clk_src 0 pwl("]
