@@ -98,11 +98,12 @@ def held_deck(root, polarity):
 # ------------------------------------------------------------------------------
 
 
-def windows(shift):
-    first = (edge(FIRST_WINDOW_EDGE, shift), edge(FIRST_WINDOW_EDGE + WINDOW_PERIODS, shift))
+def windows(late=0):
+    """The +40 mV window, the -40 mV window opened late periods later, the reversal."""
+    first = (edge(FIRST_WINDOW_EDGE), edge(FIRST_WINDOW_EDGE + WINDOW_PERIODS))
     reversal = edge(FIRST_WINDOW_EDGE + WINDOW_PERIODS)
     start = FIRST_WINDOW_EDGE + WINDOW_PERIODS + GAP_PERIODS
-    second = (edge(start, shift), edge(start + WINDOW_PERIODS, shift))
+    second = (edge(start, late), edge(start + WINDOW_PERIODS, late))
     return first, second, reversal
 
 
@@ -129,7 +130,7 @@ def clock_source(vddl, stop):
 
 
 def rotating_deck(root, polarity, vddl, stop, data):
-    _, _, reversal = windows(0)
+    _, _, reversal = windows()
     lines = [
         "* rotating gain of vitora",
         header(root),
@@ -179,11 +180,11 @@ def rotating_deck(root, polarity, vddl, stop, data):
     return "\n".join(lines)
 
 
-def rotating(data, vddl, shift):
+def rotating(data, vddl, late=0):
     names = ["vo", "vi", "idd"] + [f"c{k}" for k in range(8)]
     wave = measure.read_wrdata(data, names)
     t = wave["time"]
-    first, second, _ = windows(shift)
+    first, second, _ = windows(late)
     out_p = measure.window_average(t, wave["vo"], *first)
     in_p = measure.window_average(t, wave["vi"], *first)
     out_n = measure.window_average(t, wave["vo"], *second)
@@ -212,53 +213,57 @@ def rotating(data, vddl, shift):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--shift", type=int, default=0,
-                        help="open both windows this many periods later")
     parser.add_argument("--slice", type=float, default=0,
                         help="only time a transient of this many seconds")
-    parser.add_argument("--skip-held", action="store_true")
     args = parser.parse_args(argv)
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.environ["SIGNOFF_DIR"]
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    polarity = int(os.environ.get("SIGNOFF_POLARITY", "0"))
-    expected = -7.0 if polarity else 7.0
     write_spiceinit(folder, root)
 
     try:
+        polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
+        expected = -7.0 if polarity else 7.0
         if args.slice:
             data = os.path.join(folder, "slice.data")
             _, cpu = run_ngspice(folder, "slice", rotating_deck(root, polarity, vddl, args.slice, data))
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        held_values = None
-        if not args.skip_held:
-            run_ngspice(folder, "held", held_deck(root, polarity))
-            held_values = held.held_gains(os.path.join(folder, "held.data"))
+        run_ngspice(folder, "held", held_deck(root, polarity))
+        held_values = held.held_gains(os.path.join(folder, "held.data"))
 
-        _, second, _ = windows(args.shift)
+        # The run goes one period past the second window, so that the gain
+        # can be taken again with that window one period further from the
+        # reversal.
+        _, second, _ = windows(1)
         data = os.path.join(folder, "rotating.data")
         _, cpu = run_ngspice(folder, "rotating",
                              rotating_deck(root, polarity, vddl, second[1] + 0.5e-6, data))
-        result = rotating(data, vddl, args.shift)
+        result = rotating(data, vddl)
+        late = rotating(data, vddl, 1)
     except measure.MeasureError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1
 
     gain = result["gain"]
-    if held_values is not None:
-        print("\n".join(held.report(held_values, expected)))
-        held_mean = sum(held_values) / len(held_values)
-        print(f"held_vs_rot_pct = {measure.error_pct(held_mean, gain):.5f}")
+    print("\n".join(held.report(held_values, expected)))
+    held_mean = sum(held_values) / len(held_values)
+    print(f"held_vs_rot_pct = {measure.error_pct(held_mean, gain):.5f}")
     print(f"rotating_gain = {gain:.7f}")
+    print(f"late_window_diff_pct = {measure.error_pct(late['gain'], gain):.5f}")
     print(f"gain_err_pct = {measure.error_pct(gain, expected):.5f}")
     print(f"idd_ua = {result['idd'] * 1e6:.2f}")
     print(f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.2f}")
     print(f"rotation_errors = {result['rotation_errors']}")
     for number, sign in enumerate(result["signs"], 1):
         print(f"rotation_sign_{number} = {sign}")
+    # the +40 mV rotations come first, then the -40 mV ones
+    half = len(result["signs"]) // 2
+    wanted = [int(expected > 0) * 2 - 1] * half + [int(expected < 0) * 2 - 1] * half
+    wrong = sum(sign != want for sign, want in zip(result["signs"], wanted))
+    print(f"wrong_sign_rotations = {wrong}")
     print(f"rotating_cpu_s = {cpu:.0f}")
     return 0
 

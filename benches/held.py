@@ -46,9 +46,9 @@ def report(gains, expected):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "held.data")
-    expected = -7.0 if os.environ.get("SIGNOFF_POLARITY", "0") == "1" else 7.0
     try:
-        print("\n".join(report(held_gains(path), expected)))
+        polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
+        print("\n".join(report(held_gains(path), -7.0 if polarity else 7.0)))
     except measure.MeasureError as error:
         print(f"held: {error}", file=sys.stderr)
         return 1

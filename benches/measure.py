@@ -190,3 +190,19 @@ def nonlinearity_pct(inputs, outputs):
         raise MeasureError("the output does not move")
     worst = max(abs(y - mean_out - fitted_slope * (x - mean_in)) for x, y in zip(inputs, outputs))
     return 100 * worst / span
+
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+
+def polarity(text):
+    """The polarity pin's level from SIGNOFF_POLARITY: 0 straight, 1 crossed."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"polarity {text!r} is not a number") from error
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"polarity {text!r} is neither 0 nor 1")
+    return int(value)

@@ -59,3 +59,130 @@ In a let expression, '>' is read as output redirection, so comparisons use
 gt and lt. meas avg with from and to computed in a foreach loop failed on
 the first pass with 'out of interval' and reported a different end time on
 the next, so the window averages are taken in Python from wrdata output.
+
+1.5 A pin driving a lone gate stopped the solver
+------------------------------------------------
+
+Runs stopped with 'timestep too small' at clock edges, with the trouble
+reported on nets that drive a single gate and carry no other load (clk
+between the bench buffer and the sequencer's root buffer, a bench buffer's
+inner net, a switch bench's clock input). The same deck with another stop
+time passed, so the failure depends on the step sequence. Every pin and
+control net of vitora now carries its estimated wire load, and both clock
+edges of the gain bench are written as ten segments.
+
+2 Op-amp
+========
+
+2.1 Low gain with an NMOS output stage
+--------------------------------------
+
+The first cut had an NMOS common-source output. Its gate, the first-stage
+output, sat at 0.6 to 0.9 V and left the NMOS cascodes at a low drain
+voltage, so the DC gain was 68.8 to 76 dB. The output stage is now a PMOS
+common source with an 80 uA NMOS sink, which puts the first-stage output
+0.6 to 1.0 V under vdda. The gain into 8.75 kohm is now 97.9 dB at fast and
+110.8 dB at typical (opamp bench).
+
+2.2 Fold sinks in triode, cascode under the output device
+---------------------------------------------------------
+
+The replica resistor of the PMOS cascode bias was drawn at half its planned
+width, 25 instead of 50 kohm, and left the fold sinks in triode. It is now
+rppd 0.5/115 (60 kohm). With -20 uA into the load at fast the gain fell to
+93.7 dB because the output cascode was squeezed under the output device's
+0.59 V source-gate voltage, so the PMOS cascode and mirror were widened to
+32/2 for a lower saturation voltage.
+
+2.3 Gain loss at 150 C
+----------------------
+
+At 150 C the gain was about 10 dB under the hand estimate, from about 1 nA
+of avalanche current in an NMOS cascode with 2.3 V across it. A diode under
+the cascode bias (XNB3) raises the fold node to about 1 V, and the fold sinks
+are 4 um long.
+
+2.4 Slew rate
+-------------
+
+The first slew rate was 2.05 V/us because a folded cascode slews at twice
+the cascode current, not at the tail current. The cascode current is now
+6.25 uA and the Miller capacitor 3.5 pF instead of 4 pF. The rate is 2.9 to
+3.4 V/us at the corners with a 10 uA reference, and 2.14 V/us at slow with
+the 7.5 uA that the bias really gives there.
+
+2.5 Common-mode loop margin
+---------------------------
+
+The common-mode loop first had 53 degrees, because the ring's resistance
+with the switches' junction capacitance adds 18 to 20 degrees of lag at the
+crossing. The nulling resistor was raised from 2 to 6.8 kohm, which places a
+zero near the crossing. A plain series voltage injection read 6 degrees
+high, because at 4 to 6 MHz the op-amp's input capacitance is no longer small
+against the ring's sense impedance of about 38 kohm. The loop bench breaks
+each loop twice, once by voltage and once by current injection, and
+combines them (Middlebrook, Measurement of Loop Gain in Feedback Systems).
+
+2.6 Op-amp not off without its reference
+----------------------------------------
+
+With no reference current the output gate floated and the op-amp drove about
+133 uA into a resistive load. Three small devices (XPD1 to XPD3) pull that
+gate to vdda when no reference current flows, at about 0.5 uA while running.
+
+3 Bias
+======
+
+3.1 Hidden second start-up path
+-------------------------------
+
+In the first cut the start-up sense pull-up drew from the PMOS gate line.
+With the start-up drive's gate tied off the bias still started at slow,
+16.5 us after en, because the pull-up itself fed the core, so a fault on the
+drive would not have failed the start-up row. The pull-up now has its own
+diode from vdda, and the copy with the drive opened reads 100 % at slow.
+
+3.2 Start-up pull-up too strong
+-------------------------------
+
+A plain long PMOS pull-up with its gate at vss drew 150 to 180 nA, over 1 %
+of the bias, even at w = 0.15 um and l = 100 um. With its gate on the NMOS
+mirror line and a series diode it draws 3 to 42 nA once the core runs.
+
+4 Switches and ring
+===================
+
+4.1 Ring switches too large
+---------------------------
+
+With 4u/8u force and output-sense gates, one state change cost an error area
+of 0.94 ns times the output at typical and 1.32 ns at slow in a run with
+model op-amps, against the 1.6 ns budget, because the six drains on each
+node are recharged through the ring at every step. All 48 gates are now
+2u/4u. Shrinking only the inverting-input sense gates to 1u/2u made the area
+larger (0.76 ns against 0.33 ns).
+
+4.2 Dead time near its upper limit
+----------------------------------
+
+The first closing delay (rppd l = 100 um) gave 17.8 to 27.9 ns over the
+crossings, only 2 ns under 30 ns at ss and 150 C. With l = 88 um the dead
+time is 16.0 to 25.4 ns over every crossing, including sf at -40 C, 3.6 V
+and 1.08 V (18.8 ns).
+
+4.3 Polarity multiplexer off-resistance misread
+-----------------------------------------------
+
+At fast the off-resistance read 17 Mohm, because junction leakage to the
+bodies was counted as switch current. The polmux bench now subtracts a
+baseline run and reads 81 Gohm.
+
+4.4 Switch drivers during the supply ramp (open)
+------------------------------------------------
+
+In the start-up bench at slow, a driver with its input low let g follow
+vdda up to about 1.5 V during the first 5 us of the ramp, until vddl reached
+about 0.54 V. Until vddl is up, every latch of the 51 drivers is in an
+unknown state, so ring switches may close together for a few microseconds
+at power-up. The bias is off in that window and no row is affected, but the
+power-up order (vddl with or before vdda) must go into the datasheet.

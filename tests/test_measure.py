@@ -197,3 +197,19 @@ def test_nonlinearity_of_flat_output_fails():
     with pytest.raises(measure.MeasureError):
         measure.nonlinearity_pct([0.0, 1.0, 2.0], [1.0, 1.0, 1.0])
     assert math.isfinite(measure.nonlinearity_pct([0.0, 1.0, 2.0], [0.0, 1.0, 2.5]))
+
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+
+def test_polarity_accepts_both_forms():
+    assert measure.polarity("0") == 0
+    assert measure.polarity("1.0") == 1
+
+
+def test_polarity_rejects_other_values():
+    for text in ("2", "", "crossed", None, "0.5"):
+        with pytest.raises(measure.MeasureError):
+            measure.polarity(text)
