@@ -21,4 +21,11 @@ XRa2     mid_n  bot    vss  rppd  w=2u  l={larm*(1-x)}
 XRsp     mid_p  inp    vss  rsil  w=1u  l=7u
 XRsn     mid_n  inn    vss  rsil  w=1u  l=7u
 
+* Cable capacitance, about 7 pF on each wire. Without it the power-up ramp at the
+* slow corner stopped with 'timestep too small' on a bridge node.
+XCtop    top    vss         cap_cmim  w=70u    l=70u
+XCbot    bot    vss         cap_cmim  w=70u    l=70u
+XCinp    inp    vss         cap_cmim  w=70u    l=70u
+XCinn    inn    vss         cap_cmim  w=70u    l=70u
+
 .ends bench_bridge

@@ -71,6 +71,18 @@ time passed, so the failure depends on the step sequence. Every pin and
 control net of vitora now carries its estimated wire load, and both clock
 edges of the gain bench are written as ten segments.
 
+1.6 Power-up ramp stopped at the slow corner
+--------------------------------------------
+
+The timed 20 us slice of vitora at slow stopped 0.5 us into the supply ramp
+with 'timestep too small', the trouble reported on a bridge node, when vddl
+was at about 0.54 V and the 51 level shifters were flipping together. The
+same happened with ideal bridge resistors, a larger gmin, rshunt, itl4 = 100,
+a later excitation ramp, vddl ramped first, and a 5 us ramp. An operating
+point with en high instead of the ramp failed gmin stepping at slow. The
+bench bridge now has the capacitance of its cable, about 7 pF on each force
+and sense wire, and the slice then ran through the ramp.
+
 2 Op-amp
 ========
 

@@ -31,8 +31,8 @@ test or run that covers it.
      - high
      - The loop bench breaks the common-mode loop, the differential loop and
        each op-amp alone in every state, and the row takes the worst.
-     - loop bench, row phase_margin. The copy with a third of the Miller
-       capacitor is not planted yet (pending).
+     - loop bench, row phase_margin. Planted fault miller_third (a third
+       of the Miller capacitor) must fail the row.
    * - R2
      - A model with linear settling returns the mean of the held gains, so
        it cannot show the dynamic error of the state changes.
@@ -47,23 +47,26 @@ test or run that covers it.
      - The reversal is on a clock edge and the second window opens two
        periods later. The first window opens after the bias, the polarity
        load and two clocks of settling.
-     - gain bench window timing. The run with both windows one period later
-       (gain.py --shift 1) is recorded in the design notes.
+     - Every gain run also takes the gain with the -40 mV window one period
+       later, own row late_window (within 0.002 %). The +40 mV window cannot
+       move later without taking in the reversal.
    * - R4
      - The polarity was loaded only at a rotation boundary, so the first
        rotation after enable ran with the wrong sign.
      - high
      - After release the state holds at 0 while the synchronisers fill, then
        the polarity is loaded and rotation starts.
-     - gain bench prints the sign of each rotation's average (rotation_sign_N)
-       at both polarities. The sequencer bench case is pending.
+     - gain bench prints the sign of each rotation's average, own row
+       rotation_sign at both polarities. The sequencer bench case with pol
+       high before release is pending.
    * - R5
      - A one-hot ring register never leaves an illegal state; two adjacent
        lines short outp to outn.
      - high
      - The state is a 3-bit counter and the one-hot lines are registered
        from its next state.
-     - The Icarus start-from-every-value bench is pending.
+     - Implemented in the sequencer RTL. The Icarus start-from-every-value
+       bench is pending.
    * - R6
      - The bias enable needed the clock, and the start-up figure could not
        see a bias that never starts.
@@ -71,8 +74,9 @@ test or run that covers it.
      - en drives the bias through its own switch driver. The figure is the
        deviation from an operating point solved at the intended state, and
        the start-up branch current is printed.
-     - startup bench, row startup. The opened start-up branch was run by
-       hand at slow (design notes); its planted fault is pending.
+     - startup bench, row startup, own row startup_branch (start-up branch
+       current under 1 % of the bias). Planted fault startup_open must fail
+       the startup row.
    * - R7
      - A strobe shorter than a clock period was lost by a plain synchroniser.
      - medium
@@ -85,7 +89,9 @@ test or run that covers it.
      - medium
      - A switch bench drives one driver from a kit flip-flop and prints flip,
        delays and overlap, at the corners and at the sf crossing.
-     - switch bench; the sf crossing run is recorded in the design notes.
+     - switch bench, own rows switch_flip and switch_dead_time at the three
+       corners, and switch_sf_flip and switch_sf_dead_time at sf, -40 C,
+       3.6 V and 1.08 V (bench switch_sf).
    * - R9
      - The gain runs were about 2.6 times heavier than planned.
      - high
@@ -96,8 +102,8 @@ test or run that covers it.
      - The op-amp was sized for 17.5 kohm and a 2 MHz unity-gain frequency.
      - medium
      - At least 94 dB into 8.75 kohm at every corner and 2.6 MHz at slow.
-     - opamp bench; the in-place differential gain at fast is recorded in the
-       design notes.
+     - opamp bench at every corner; the in-place gain at fast, inferred from
+       the held-state gain error, is recorded in the design notes.
    * - R11
      - Sense taps on the unit heads pick up the p current.
      - medium
@@ -107,7 +113,8 @@ test or run that covers it.
      - At reltol 1e-3 a 1.25 V node converges to 1.25 mV.
      - medium
      - The gain transient runs with method=gear and reltol=1e-4.
-     - The typical gain run at reltol 1e-5 is recorded in the design notes.
+     - The typical gain run at reltol 1e-5, outside CI, is recorded in the
+       design notes.
 
 2 Second review
 ===============
