@@ -10,8 +10,11 @@ run folder. The deck's own figures are printed unchanged.
 
 import argparse
 import os
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import ngspice  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -45,31 +48,18 @@ def main(argv=None):
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.environ["SIGNOFF_DIR"]
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-            handle.write(f"osdi {os.path.join(models, name)}\n")
-        handle.write(f"setcs sourcepath = ( $sourcepath {root} )\n")
+    ngspice.write_spiceinit(folder, root)
 
     with open(os.path.join(root, args.deck)) as handle:
         body = handle.read().splitlines()[1:]
-    deck = os.path.join(folder, "crossing.sp")
-    with open(deck, "w") as handle:
-        handle.write(f"* {args.deck} at {args.process}, {args.temp} C, {args.vdd} V, vddl {args.vddl} V\n")
-        handle.write(header(args.process, args.temp, args.vdd, args.vddl, args.passives, args.options))
-        handle.write("\n" + "\n".join(body) + "\n")
-
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, "crossing.log"), "w") as handle:
-        handle.write(text)
-    lowered = text.lower()
-    if (result.returncode != 0 or "timestep too small" in lowered
-            or any(line.lstrip().startswith("error") for line in lowered.splitlines())):
-        print(f"crossing: ngspice failed on {args.deck}, see crossing.log", file=sys.stderr)
+    title = f"* {args.deck} at {args.process}, {args.temp} C, {args.vdd} V, vddl {args.vddl} V"
+    deck = [title, header(args.process, args.temp, args.vdd, args.vddl, args.passives, args.options)]
+    try:
+        stdout, _ = ngspice.run(folder, "crossing", "\n".join(deck + body) + "\n")
+    except measure.MeasureError as error:
+        print(f"crossing: {error}", file=sys.stderr)
         return 1
-    figures = [line for line in result.stdout.splitlines()
+    figures = [line for line in stdout.splitlines()
                if "=" in line and line.split("=")[0].strip().isidentifier()
                and not line.lstrip().startswith(("*", "."))]
     print("\n".join(figures))

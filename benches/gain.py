@@ -10,13 +10,12 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDL and SIGNOFF_POLARITY describe the run.
 
 import argparse
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import held  # noqa: E402
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 
 PERIOD = 1 / 64e3
 IMBALANCE = 0.016
@@ -40,39 +39,7 @@ def edge(number, shift=0):
 # ------------------------------------------------------------------------------
 
 
-def write_spiceinit(folder, root):
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {os.path.join(models, name)}" for name in
-              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath {root} )")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, name, deck):
-    """Run one deck in batch mode; returns its output and CPU seconds."""
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(text)
-    lowered = text.lower()
-    failed = (result.returncode != 0
-              or any(line.lstrip().startswith("error") for line in lowered.splitlines())
-              or "timestep too small" in lowered
-              or "aborted" in lowered)
-    if failed:
-        raise measure.MeasureError(f"ngspice run {name} failed, see {name}.log")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return result.stdout, cpu
-
-
-def header(root):
+def header():
     return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
 
@@ -90,7 +57,7 @@ def held_deck(root, polarity):
         raise measure.MeasureError("held.sp has no polarity parameter")
     lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
              for line in lines[1:]]
-    return "\n".join(["* held-state gains of vitora_core", header(root)] + lines) + "\n"
+    return "\n".join(["* held-state gains of vitora_core", header()] + lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -133,7 +100,7 @@ def rotating_deck(root, polarity, vddl, stop, data):
     _, _, reversal = windows()
     lines = [
         "* rotating gain of vitora",
-        header(root),
+        header(),
         ".include benches/bridge.inc",
         ".include spice/vitora_core.sp",
         ".include spice/vitora.sp",
@@ -220,18 +187,18 @@ def main(argv=None):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     folder = os.environ["SIGNOFF_DIR"]
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    write_spiceinit(folder, root)
+    ngspice.write_spiceinit(folder, root)
 
     try:
         polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
         expected = -7.0 if polarity else 7.0
         if args.slice:
             data = os.path.join(folder, "slice.data")
-            _, cpu = run_ngspice(folder, "slice", rotating_deck(root, polarity, vddl, args.slice, data))
+            _, cpu = ngspice.run(folder, "slice", rotating_deck(root, polarity, vddl, args.slice, data))
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        run_ngspice(folder, "held", held_deck(root, polarity))
+        ngspice.run(folder, "held", held_deck(root, polarity))
         held_values = held.held_gains(os.path.join(folder, "held.data"))
 
         # The run goes one period past the second window, so that the gain
@@ -239,7 +206,7 @@ def main(argv=None):
         # reversal.
         _, second, _ = windows(1)
         data = os.path.join(folder, "rotating.data")
-        _, cpu = run_ngspice(folder, "rotating",
+        _, cpu = ngspice.run(folder, "rotating",
                              rotating_deck(root, polarity, vddl, second[1] + 0.5e-6, data))
         result = rotating(data, vddl)
         late = rotating(data, vddl, 1)
