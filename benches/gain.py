@@ -96,7 +96,7 @@ def clock_source(vddl, stop):
     return "\n".join(lines)
 
 
-def rotating_deck(root, polarity, vddl, stop, data):
+def rotating_deck(polarity, vddl, stop, data):
     _, _, reversal = windows()
     lines = [
         "* rotating gain of vitora",
@@ -194,7 +194,7 @@ def main(argv=None):
         expected = -7.0 if polarity else 7.0
         if args.slice:
             data = os.path.join(folder, "slice.data")
-            _, cpu = ngspice.run(folder, "slice", rotating_deck(root, polarity, vddl, args.slice, data))
+            _, cpu = ngspice.run(folder, "slice", rotating_deck(polarity, vddl, args.slice, data))
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
@@ -207,7 +207,7 @@ def main(argv=None):
         _, second, _ = windows(1)
         data = os.path.join(folder, "rotating.data")
         _, cpu = ngspice.run(folder, "rotating",
-                             rotating_deck(root, polarity, vddl, second[1] + 0.5e-6, data))
+                             rotating_deck(polarity, vddl, second[1] + 0.5e-6, data))
         result = rotating(data, vddl)
         late = rotating(data, vddl, 1)
     except measure.MeasureError as error:
@@ -226,10 +226,7 @@ def main(argv=None):
     print(f"rotation_errors = {result['rotation_errors']}")
     for number, sign in enumerate(result["signs"], 1):
         print(f"rotation_sign_{number} = {sign}")
-    # the +40 mV rotations come first, then the -40 mV ones
-    half = len(result["signs"]) // 2
-    wanted = [int(expected > 0) * 2 - 1] * half + [int(expected < 0) * 2 - 1] * half
-    wrong = sum(sign != want for sign, want in zip(result["signs"], wanted))
+    wrong = measure.wrong_signs(result["signs"], 1 if expected > 0 else -1)
     print(f"wrong_sign_rotations = {wrong}")
     print(f"rotating_cpu_s = {cpu:.0f}")
     return 0

@@ -169,6 +169,18 @@ def rotation_signs(t, y, edges):
     return signs
 
 
+def wrong_signs(signs, first):
+    """Rotations whose sign is not first in the first half and -first after.
+
+    The gain transient has as many rotations at +40 mV as at -40 mV.
+    """
+    if not signs or len(signs) % 2:
+        raise MeasureError(f"{len(signs)} rotations cannot split into two equal windows")
+    half = len(signs) // 2
+    wanted = [first] * half + [-first] * half
+    return sum(sign != want for sign, want in zip(signs, wanted))
+
+
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------

@@ -198,3 +198,28 @@ about 0.54 V. Until vddl is up, every latch of the 51 drivers is in an
 unknown state, so ring switches may close together for a few microseconds
 at power-up. The bias is off in that window and no row is affected, but the
 power-up order (vddl with or before vdda) must go into the datasheet.
+
+5 Runs the review asks for
+==========================
+
+5.1 Device count and run time
+-----------------------------
+
+The netlists hold 2307 kit devices in vitora, 1104 of them in the
+sequencer's standard cells (scripts/count_devices.py). A 20 us slice of the
+whole IP, power-up and the first clock edge, took 110 s of CPU at typical,
+136 s at slow and 79 s at fast (gain.py --slice 20e-6). A whole rotating
+transient of 602 us took 1669 s at typical, 1814 s at slow and 1587 s at
+fast, about 320 time points per clock period, most of them at the state
+change. The gain benches were kept as they are, with the six runs side by
+side in one wave.
+
+5.2 Op-amp gain in place
+------------------------
+
+The held-state gain error of vitora_core is -7/A when the ring units are
+equal, so it gives a lower bound on the op-amps' gain in place with the ring
+and the 2 pF loads. At fast the mean held gain error was -0.00319 % (gain
+bench, fast, both polarities), which gives A of at least 2.2e5, or 106.8 dB,
+against the 94 dB target. Switch leakage at 150 C is counted in the same
+figure, so the true gain is higher.

@@ -213,3 +213,17 @@ def test_polarity_rejects_other_values():
     for text in ("2", "", "crossed", None, "0.5"):
         with pytest.raises(measure.MeasureError):
             measure.polarity(text)
+
+
+def test_wrong_signs_counts_each_window():
+    assert measure.wrong_signs([1, 1, -1, -1], 1) == 0
+    assert measure.wrong_signs([-1, -1, 1, 1], -1) == 0
+    # a polarity that never crossed reads every rotation wrong
+    assert measure.wrong_signs([1, 1, -1, -1], -1) == 4
+    # a first rotation with the old polarity
+    assert measure.wrong_signs([-1, 1, -1, -1], 1) == 1
+
+
+def test_wrong_signs_needs_two_equal_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_signs([1, 1, -1], 1)

@@ -33,16 +33,25 @@ out of the gain.
 
 ## Results
 
-The table below gives the figures of the first complete cut. All of them come
-from schematic netlists with estimated wire loads, none from an extracted
-layout or the model. The run that made each figure is named beside it.
+The table below gives the figures of the first complete cut at the three
+corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C, wcs passives) and fast (ff, 3.6 V, 150 C, bcs passives). All of them
+come from schematic netlists with estimated wire loads, none from an
+extracted layout or the model. Each was printed by `signoff sim` on one
+bench at one corner, as named in the last column; polarity 0 and 1 gave the
+same magnitudes with opposite signs.
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Rotating gain error, polarity 0 | ±0.2 % | 0.00718 % | | | `signoff sim` gain, typical |
-| Mean held gain against rotating, polarity 0 | ±0.03 % | -0.00901 % | | | `signoff sim` gain, typical |
-| Supply current at 3.3 V, 27 C | ≤ 450 uA | 306.9 uA | | | `signoff sim` gain, typical |
-| Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00012 % | | | `signoff sim` linearity, typical |
+| Rotating gain error | ±0.2 % | 0.00379 % | 0.00518 % | 0.00118 % | gain |
+| Mean held gain against rotating | ±0.03 % | -0.00575 % | -0.00739 % | -0.00437 % | gain |
+| Mean held gain error | | -0.00196 % | -0.00220 % | -0.00319 % | gain |
+| Supply current | ≤ 450 uA at typical | 306.9 uA | 229.0 uA | 484.2 uA | gain |
+| Clock periods out of rotation | 0 | 0 | 0 | 0 | gain |
+| Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00012 % | | | linearity |
+| Worst phase margin | ≥ 55 deg | 70.7 deg | 73.8 deg | 65.6 deg | loop |
+| Bias error 50 us after the ramp | ≤ 1 % | 0.0023 % | 0.0024 % | 0.0030 % | startup |
+| Switch dead time | 10 to 30 ns | 19.8 ns | 23.3 ns | 17.4 ns | switch |
 
 Rows that are not met, or not built yet, are listed in signoff/pending with
 their best figure. That list is printed at the end of every test run.
@@ -82,15 +91,22 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 ## Run time
 
 Simulation cost was measured before the continuous-integration plan was
-fixed. The device count is taken from the netlists (scripts/count_devices.py).
+fixed. The device count is taken from the netlists by
+scripts/count_devices.py, and the CPU times are those printed by the gain
+bench (slice_cpu_s, rotating_cpu_s) on this machine with other runs beside
+it.
 
 | Netlist | Devices |
 |---|---|
-| vitora | 2285 |
-| vitora_core | 1197 |
-| vitora_seq | 1088 |
+| vitora | 2307 |
+| vitora_core | 1203 |
+| vitora_seq | 1104 |
 
-| Run | CPU time | Notes |
-|---|---|---|
-| 20 us slice of vitora, typical | 106 s | power-up and the first clock edge, 852 time points |
-| Whole gain transient, typical, polarity 0 | 1779 s | 602 us, about 320 time points per clock period |
+| Run | Typical | Slow | Fast |
+|---|---|---|---|
+| 20 us slice of vitora: power-up and the first clock edge | 110 s | 136 s | 79 s |
+| Whole rotating transient, 602 us | 1669 s | 1814 s | 1587 s |
+
+A gain run adds about 3 minutes for the held states. `signoff run` runs the
+six gain runs side by side with the other benches, so a whole run takes
+about 45 minutes on eight cores.
