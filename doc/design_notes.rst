@@ -223,3 +223,32 @@ and the 2 pF loads. At fast the mean held gain error was -0.00319 % (gain
 bench, fast, both polarities), which gives A of at least 2.2e5, or 106.8 dB,
 against the 94 dB target. Switch leakage at 150 C is counted in the same
 figure, so the true gain is higher.
+
+5.3 Simulator tolerance
+-----------------------
+
+The typical gain bench at polarity 0 was run once outside CI at reltol 1e-5
+(signoff sim, [spice] options reltol=1e-5) and compared with the same bench
+at reltol 1e-4, both before the bridge had its cable capacitance. The
+rotating gain error moved from 0.00379 % to 0.00449 %, and the mean held
+gain against rotating from -0.00575 % to -0.00624 %. The 0.0007 % between
+the tolerances is within the 0.005 % that the gain budget gives the
+simulator. The reltol 1e-5 run took 3567 s of CPU for the rotating
+transient, against 1669 s.
+
+6 Open
+======
+
+6.1 Slow gain transient stops in the power-up ramp
+--------------------------------------------------
+
+In the whole CI run of commit 1dacfef both slow gain transients stopped 0.18
+us into the supply ramp with 'timestep too small', the trouble reported on a
+bridge node, although the same bench had run through at slow before the
+bridge had its cable capacitance (gain error 0.00518 %) and the slow slice
+ran through after it. The stop depends on the step sequence, not on the
+bridge: ideal bridge resistors and capacitors stopped too. Starting with vddl
+at its full value from an operating point and ramping only vdda got through
+gmin stepping, but the ramp then advanced by less than 0.1 us in five
+minutes, so it was not adopted. The slow gain rows stay in the pending list
+until the power-up of the gain transient is made robust.
