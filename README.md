@@ -37,24 +37,34 @@ The table below gives the figures of the first complete cut at the three
 corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
 -40 C, wcs passives) and fast (ff, 3.6 V, 150 C, bcs passives). All of them
 come from schematic netlists with estimated wire loads, none from an
-extracted layout or the model. Each was printed by `signoff sim` on one
-bench at one corner, as named in the last column; polarity 0 and 1 gave the
-same magnitudes with opposite signs.
+extracted layout or the model. They were printed by the whole `signoff run`
+of commit 1dacfef in a fresh clone, except the slow column of the gain bench,
+which that run could not measure (see below) and which comes from an
+earlier `signoff sim` of the gain bench at slow, before the bench bridge had
+its cable capacitance. Polarity 0 and 1 gave the same magnitudes with
+opposite signs.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Rotating gain error | ±0.2 % | 0.00379 % | 0.00518 % | 0.00118 % | gain |
-| Mean held gain against rotating | ±0.03 % | -0.00575 % | -0.00739 % | -0.00437 % | gain |
-| Mean held gain error | | -0.00196 % | -0.00220 % | -0.00319 % | gain |
+| Rotating gain error | ±0.2 % | 0.00378 % | 0.00518 % | 0.00115 % | gain |
+| Mean held gain against rotating | ±0.03 % | -0.00575 % | -0.00739 % | -0.00435 % | gain |
+| Mean held gain error | | -0.00197 % | -0.00220 % | -0.00320 % | gain |
 | Supply current | ≤ 450 uA at typical | 306.9 uA | 229.0 uA | 484.2 uA | gain |
 | Clock periods out of rotation | 0 | 0 | 0 | 0 | gain |
+| Sigma of the mean held gain, 19 of 20 samples | ≤ 0.03 % | 0.00044 % | | | held |
+| Sigma of one held-state gain, 19 of 20 samples | | 0.246 % | | | held |
 | Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00012 % | | | linearity |
-| Worst phase margin | ≥ 55 deg | 70.7 deg | 73.8 deg | 65.6 deg | loop |
-| Bias error 50 us after the ramp | ≤ 1 % | 0.0023 % | 0.0024 % | 0.0030 % | startup |
+| Worst phase margin | ≥ 55 deg | 70.8 deg | 73.9 deg | 65.7 deg | loop |
+| Bias error 50 us after the ramp | ≤ 1 % | 0.0020 % | 0.0020 % | 0.0027 % | startup |
+| Start-up branch current, of the bias | ≤ 1 % | 0.19 % | 0.04 % | 0.26 % | startup |
 | Switch dead time | 10 to 30 ns | 19.8 ns | 23.3 ns | 17.4 ns | switch |
 
-Rows that are not met, or not built yet, are listed in signoff/pending with
-their best figure. That list is printed at the end of every test run.
+In that run both slow gain transients stopped with 'timestep too small'
+0.18 us into the power-up ramp, one of the 20 mismatch samples of the held
+bench stopped the same way, and the linearity decks at slow and fast ran
+past the 30 minutes then allowed. These rows are listed in signoff/pending
+with their best figures, together with every row and part not built yet.
+That list is printed at the end of every test run.
 
 ## Use
 
