@@ -252,3 +252,16 @@ at its full value from an operating point and ramping only vdda got through
 gmin stepping, but the ramp then advanced by less than 0.1 us in five
 minutes, so it was not adopted. The slow gain rows stay in the pending list
 until the power-up of the gain transient is made robust.
+
+6.2 Linearity sweep at slow and fast
+------------------------------------
+
+The linearity deck solves 88 operating points, each after a reset. At
+typical they took 16 minutes of CPU and gave 0.00012 %. At slow each point
+took about two minutes, and at fast gmin stepping failed and the points fell
+back to transient operating points, so after 29 minutes only 15 and 8 of the
+88 were done (second whole CI run, stopped). Both runs stop at the bench
+time-out and the row stays pending. The held bench's way, one transient with
+the state lines stepped and the inputs changed by the excitation at constant
+common mode, would need about 440 us of simulated time and is the planned
+fix.
