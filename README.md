@@ -118,5 +118,5 @@ it.
 | Whole rotating transient, 602 us | 1669 s | 1814 s | 1587 s |
 
 A gain run adds about 3 minutes for the held states. `signoff run` runs the
-six gain runs side by side with the other benches, so a whole run takes
-about 45 minutes on eight cores.
+six gain runs side by side with the other benches; the first whole run on
+eight cores took 64 minutes, most of it the gain and linearity runs.
