@@ -40,8 +40,8 @@ $(SEQ): rtl/vitora_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 check: setup
 	$(PYTHON) -m pytest -q tests
 
-typical: setup seq
-	signoff sim $(CONFIG) gain --corner typical
+typical: setup
+	$(PYTHON) scripts/typical.py
 
 signoff: setup seq
 	@status=0; for config in signoff/*.toml; do \

@@ -10,6 +10,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDL and SIGNOFF_POLARITY describe the run.
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -39,9 +41,25 @@ def edge(number, shift=0):
 # ------------------------------------------------------------------------------
 
 
+# signoff writes this line above a cell that Magic extracted from its layout
+EXTRACTED = r"^\* vitora_ring, extracted by Magic\s*$"
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 def header():
     return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
+
+
+def compile_sequencer(root, folder):
+    """The sequencer RTL for the co-simulation, as seq_cosim.vvp in the run folder."""
+    sources = [os.path.join(root, "benches", "logic", "seq_cosim.sv"),
+               os.path.join(root, "rtl", "vitora_seq.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "seq_cosim.vvp")]
+                            + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed on the sequencer:\n{result.stderr}")
 
 
 # ------------------------------------------------------------------------------
@@ -101,9 +119,12 @@ def rotating_deck(polarity, vddl, stop, data):
     lines = [
         "* rotating gain of vitora",
         header(),
+        f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
         ".include benches/bridge.inc",
+        ".include benches/seq_cosim.inc",
         ".include spice/vitora_core.sp",
         ".include spice/vitora.sp",
+        ".option klu",
         "",
         "* supplies ramp from zero, so the run needs no operating point",
         "Vdda vdda 0 pwl(0 0 1u {vdd})",
@@ -134,6 +155,7 @@ def rotating_deck(polarity, vddl, stop, data):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set xtrtol=7",
         "save v(outp) v(outn) v(inp) v(inn) i(vdda) " + " ".join(f"v(xdut.c_{k})" for k in range(8)),
         f"tran 1u {stop:.9g} 0 1u uic",
         "let vo = v(outp) - v(outn)",
@@ -173,6 +195,39 @@ def rotating(data, vddl, late=0):
             "rotation_errors": errors, "signs": signs}
 
 
+def ring_extracted(netlist):
+    """Whether the netlist holds vitora_ring as extracted by Magic."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
+    return bool(re.search(EXTRACTED, text, re.M))
+
+
+def report(held_values, data, vddl, polarity, extracted=False):
+    """The figures of one gain run, as printed lines."""
+    expected = -7.0 if polarity else 7.0
+    result = rotating(data, vddl)
+    late = rotating(data, vddl, 1)
+    gain = result["gain"]
+    error = measure.error_pct(gain, expected)
+    lines = held.report(held_values, expected)
+    lines += [f"held_vs_rot_pct = {measure.error_pct(held.mean(held_values), gain):.5f}",
+              f"rotating_gain = {gain:.7f}",
+              f"late_window_diff_pct = {measure.error_pct(late['gain'], gain):.5f}",
+              f"gain_err_pct = {error:.5f}"]
+    if extracted:
+        lines.append(f"extracted_err_pct = {error:.5f}")
+    lines += [f"idd_ua = {result['idd'] * 1e6:.2f}",
+              f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.2f}",
+              f"rotation_errors = {result['rotation_errors']}"]
+    lines += [f"rotation_sign_{number} = {sign}" for number, sign in enumerate(result["signs"], 1)]
+    wrong = measure.wrong_signs(result["signs"], 1 if expected > 0 else -1)
+    lines.append(f"wrong_sign_rotations = {wrong}")
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -190,15 +245,15 @@ def main(argv=None):
     ngspice.write_spiceinit(folder, root)
 
     try:
+        compile_sequencer(root, folder)
         polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
-        expected = -7.0 if polarity else 7.0
         if args.slice:
             data = os.path.join(folder, "slice.data")
             _, cpu = ngspice.run(folder, "slice", rotating_deck(polarity, vddl, args.slice, data))
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        ngspice.run(folder, "held", held_deck(root, polarity))
+        _, held_cpu = ngspice.run(folder, "held", held_deck(root, polarity))
         held_values = held.held_gains(os.path.join(folder, "held.data"))
 
         # The run goes one period past the second window, so that the gain
@@ -208,26 +263,15 @@ def main(argv=None):
         data = os.path.join(folder, "rotating.data")
         _, cpu = ngspice.run(folder, "rotating",
                              rotating_deck(polarity, vddl, second[1] + 0.5e-6, data))
-        result = rotating(data, vddl)
-        late = rotating(data, vddl, 1)
+        extracted = ring_extracted(os.environ["SIGNOFF_NETLIST"])
+        lines = report(held_values, data, vddl, polarity, extracted)
     except measure.MeasureError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1
 
-    gain = result["gain"]
-    print("\n".join(held.report(held_values, expected)))
-    held_mean = sum(held_values) / len(held_values)
-    print(f"held_vs_rot_pct = {measure.error_pct(held_mean, gain):.5f}")
-    print(f"rotating_gain = {gain:.7f}")
-    print(f"late_window_diff_pct = {measure.error_pct(late['gain'], gain):.5f}")
-    print(f"gain_err_pct = {measure.error_pct(gain, expected):.5f}")
-    print(f"idd_ua = {result['idd'] * 1e6:.2f}")
-    print(f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.2f}")
-    print(f"rotation_errors = {result['rotation_errors']}")
-    for number, sign in enumerate(result["signs"], 1):
-        print(f"rotation_sign_{number} = {sign}")
-    wrong = measure.wrong_signs(result["signs"], 1 if expected > 0 else -1)
-    print(f"wrong_sign_rotations = {wrong}")
+    print(f"ring: {'extracted by Magic' if extracted else 'schematic'}")
+    print("\n".join(lines))
+    print(f"held_cpu_s = {held_cpu:.0f}")
     print(f"rotating_cpu_s = {cpu:.0f}")
     return 0
 

@@ -10,35 +10,46 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# Timing of held.sp: state k is held from FIRST + k HOLD for HOLD, at +40 mV
-# in its first half and -40 mV in its second. Each level is read over the
-# microsecond that ends 0.5 us before it changes.
-FIRST = 12e-6
-HOLD = 16e-6
-READ = 1e-6
-GUARD = 0.5e-6
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "held.sp")
+
+def deck_timing(path=DECK):
+    """tfirst and thold of the held deck: state k is held from tfirst + k thold.
+
+    Each level is read where it ends, which is a breakpoint of the deck's
+    sources, so the solver has a settled point there. A window average
+    would take in the straight line to an earlier point up to 1 us before.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    return measure.deck_param(text, "tfirst"), measure.deck_param(text, "thold")
 
 
-def held_gains(path):
+def held_gains(path, timing=None):
+    first, hold = timing or deck_timing()
     wave = measure.read_wrdata(path, ["vo", "vi"])
     t = wave["time"]
     gains = []
     for state in range(8):
         levels = []
-        for end in (FIRST + HOLD * (state + 0.5), FIRST + HOLD * (state + 1)):
-            window = (end - GUARD - READ, end - GUARD)
-            levels.append((measure.window_average(t, wave["vo"], *window),
-                           measure.window_average(t, wave["vi"], *window)))
+        for end in (first + hold * (state + 0.5), first + hold * (state + 1)):
+            levels.append((measure.value_at(t, wave["vo"], end),
+                           measure.value_at(t, wave["vi"], end)))
         (out_high, in_high), (out_low, in_low) = levels
         gains.append(measure.slope(out_high, in_high, out_low, in_low))
     return gains
 
 
+def mean(gains):
+    return sum(gains) / len(gains)
+
+
 def report(gains, expected):
-    mean = sum(gains) / len(gains)
     lines = [f"held_gain_{state} = {gain:.7f}" for state, gain in enumerate(gains)]
-    lines += [f"held_mean_gain = {mean:.7f}",
-              f"mean_err_pct = {measure.error_pct(mean, expected):.5f}",
+    lines += [f"held_mean_gain = {mean(gains):.7f}",
+              f"mean_err_pct = {measure.error_pct(mean(gains), expected):.5f}",
               f"state_err_pct = {measure.error_pct(gains[0], expected):.5f}"]
     return lines
 

@@ -21,28 +21,35 @@ Ven      en     0  pwl(0 0 1u {vddl})
 Vpols    pols   0  pwl(0 0 1u {vddl*(1-polarity)})
 Vpolx    polx   0  pwl(0 0 1u {vddl*polarity})
 
-* held state k from tfirst + k thold, for thold
-.param tfirst = 12u
-.param thold  = 16u
-Vs0      s0  0  pulse(0 {vddl} {tfirst+0*thold} 2n 2n {thold-2n} {8*thold})
-Vs1      s1  0  pulse(0 {vddl} {tfirst+1*thold} 2n 2n {thold-2n} {8*thold})
-Vs2      s2  0  pulse(0 {vddl} {tfirst+2*thold} 2n 2n {thold-2n} {8*thold})
-Vs3      s3  0  pulse(0 {vddl} {tfirst+3*thold} 2n 2n {thold-2n} {8*thold})
-Vs4      s4  0  pulse(0 {vddl} {tfirst+4*thold} 2n 2n {thold-2n} {8*thold})
-Vs5      s5  0  pulse(0 {vddl} {tfirst+5*thold} 2n 2n {thold-2n} {8*thold})
-Vs6      s6  0  pulse(0 {vddl} {tfirst+6*thold} 2n 2n {thold-2n} {8*thold})
-Vs7      s7  0  pulse(0 {vddl} {tfirst+7*thold} 2n 2n {thold-2n} {8*thold})
+* State 0 is closed from time zero, as after reset, and held until the bias
+* has started; state k then follows from tfirst + k thold.
+.param tfirst = 6u
+.param thold  = 12u
+.param tedge  = 2n
+Vs0      s0  0  pwl(0 0 1u {vddl} {tfirst+thold} {vddl} {tfirst+thold+tedge} 0)
+Vs1      s1  0  pulse(0 {vddl} {tfirst+1*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs2      s2  0  pulse(0 {vddl} {tfirst+2*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs3      s3  0  pulse(0 {vddl} {tfirst+3*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs4      s4  0  pulse(0 {vddl} {tfirst+4*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs5      s5  0  pulse(0 {vddl} {tfirst+5*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs6      s6  0  pulse(0 {vddl} {tfirst+6*thold} {tedge} {tedge} {thold-tedge} {8*thold})
+Vs7      s7  0  pulse(0 {vddl} {tfirst+7*thold} {tedge} {tedge} {thold-tedge} {8*thold})
 
 * ------------------------------------------------------------------------------
 * Bridge
 * ------------------------------------------------------------------------------
 
-* +40 mV in the first half of each held state, -40 mV in the second
-Vexp     exc_p  0  pulse(2.5 0 {tfirst+thold/2} 200n 200n {thold/2-200n} {thold})
-Vexn     exc_n  0  pulse(0 2.5 {tfirst+thold/2} 200n 200n {thold/2-200n} {thold})
+* +40 mV in the first half of each held state, -40 mV in the second, after
+* a ramp with the supplies
+.param trev = {tfirst+thold/2}
+Vexp     exc_p  0  pwl(0 0 1u 2.5 {trev} 2.5 {trev+200n} 0 {trev+thold/2} 0
++                      {trev+thold/2+200n} 2.5 {trev+thold} 2.5) r={trev}
+Vexn     exc_n  0  pwl(0 0 {trev} 0 {trev+200n} 2.5 {trev+thold/2} 2.5
++                      {trev+thold/2+200n} 0 {trev+thold} 0) r={trev}
 Xbridge  exc_p exc_n inp inn 0 bench_bridge x=0.016
 
-.tran 1u 141u 0 1u uic
+.option klu
+.tran 1u {tfirst+8*thold+0.1u} 0 1u uic
 
 .control
 run

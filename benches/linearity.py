@@ -2,7 +2,7 @@
 # ==============================================================================
 # linearity.py   Nonlinearity of the averaged held-state transfer
 # ==============================================================================
-"""Reads the linearity deck's run.log and prints inl_pct."""
+"""Reads linearity.data from the linearity deck and prints inl_pct."""
 
 import os
 import sys
@@ -10,29 +10,57 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "linearity.sp")
 STATES = 8
-POINTS = 11
+LEVELS = 11
+
+def deck_timing(path=DECK):
+    """tfirst, tsettle, tstep and tedge of the linearity deck."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    return tuple(measure.deck_param(text, name) for name in ("tfirst", "tsettle", "tstep", "tedge"))
 
 
-def averaged_transfer(text):
-    names = [f"lin_{kind}_{state}{point}" for kind in ("out", "in")
-             for state in range(STATES) for point in range(POINTS)]
-    values = measure.read_figures(text, names)
-    inputs, outputs = [], []
-    for point in range(POINTS):
-        inputs.append(sum(values[f"lin_in_{state}{point}"] for state in range(STATES)) / STATES)
-        outputs.append(sum(values[f"lin_out_{state}{point}"] for state in range(STATES)) / STATES)
+def level_ends(timing):
+    """End of each level in each state, as ends[state][level].
+
+    Each end is a corner of the excitation's PWL, so the solver has a point
+    there, and the level is read at that point.
+    """
+    first, settle, step, edge = timing
+    period = settle + LEVELS * step
+    ends = []
+    for state in range(STATES):
+        level_start = first + state * period + settle
+        row = [level_start + (level + 1) * step for level in range(LEVELS)]
+        row[-1] -= edge
+        ends.append(row)
+    return ends
+
+
+def averaged_transfer(path, timing=None):
+    wave = measure.read_wrdata(path, ["vo", "vi"])
+    t = wave["time"]
+    inputs, outputs = [0.0] * LEVELS, [0.0] * LEVELS
+    for row in level_ends(timing or deck_timing()):
+        for level, end in enumerate(row):
+            inputs[level] += measure.value_at(t, wave["vi"], end) / STATES
+            outputs[level] += measure.value_at(t, wave["vo"], end) / STATES
     return inputs, outputs
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "linearity.data")
     try:
-        with open(path) as handle:
-            inputs, outputs = averaged_transfer(handle.read())
+        inputs, outputs = averaged_transfer(path)
+        for level, (vin, vout) in enumerate(zip(inputs, outputs)):
+            print(f"level_{level}_in_mv = {vin * 1e3:.4f}")
         print(f"inl_pct = {measure.nonlinearity_pct(inputs, outputs):.5f}")
-    except (OSError, measure.MeasureError) as error:
+    except measure.MeasureError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     return 0

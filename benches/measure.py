@@ -44,6 +44,8 @@ def read_wrdata(path, names):
             values = [float(word) for word in row]
         except ValueError as error:
             raise MeasureError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
@@ -66,6 +68,26 @@ def read_figures(text, names):
     return found
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 12u or 1.5meg."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_param(text, name):
+    """The value of '.param NAME = VALUE' in a deck, defined exactly once."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f".param {name} is defined {len(found)} times")
+    return spice_number(found[0])
+
+
 # ------------------------------------------------------------------------------
 # Waveform arithmetic
 # ------------------------------------------------------------------------------
@@ -83,6 +105,15 @@ def _interpolate(t, y, at):
         return y[high]
     share = (at - t[low]) / (t[high] - t[low])
     return y[low] + share * (y[high] - y[low])
+
+
+def value_at(t, y, at):
+    """y at one time inside the run, linear between the solver's points."""
+    if len(t) != len(y) or len(t) < 2:
+        raise MeasureError("time and value columns differ in length or are too short")
+    if at < t[0] or at > t[-1]:
+        raise MeasureError(f"time {at} lies outside the run {t[0]} to {t[-1]}")
+    return _interpolate(t, y, at)
 
 
 def window_average(t, y, start, stop):

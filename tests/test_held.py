@@ -14,14 +14,15 @@ import measure  # noqa: E402
 
 def _write_held(path, gains, offset=0.002, sign=1):
     """Held-deck waveform: each state at +40 then -40 mV, settled."""
+    first, hold = held.deck_timing()
     rows = ["time vo vi"]
     t = 0.0
     rows.append(f"{t:.9e} 0 0")
     for state, gain in enumerate(gains):
         for half, vin in enumerate((0.04 * sign, -0.04 * sign)):
-            start = held.FIRST + held.HOLD * (state + half / 2)
-            stop = start + held.HOLD / 2
-            for time in (start + 1e-9, stop - 1e-9):
+            start = first + hold * (state + half / 2)
+            stop = start + hold / 2
+            for time in (start + 1e-9, stop):
                 rows.append(f"{time:.9e} {gain * vin + offset:.9e} {vin:.9e}")
     path.write_text("\n".join(rows) + "\n")
 

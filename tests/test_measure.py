@@ -106,6 +106,23 @@ def test_two_lines_high_is_an_error():
     assert measure.rotation_errors([0, 1, None, 3]) == 1
 
 
+def test_two_adjacent_lines_high_give_no_state():
+    t, lines, edges = _rotation([0, 1, 2, 3, 4, 5, 6, 7])
+    # line 4 also high in period 3, beside line 3
+    lines[4] = [1.2 if 3 <= time < 5 else 0.0 for time in t]
+    states = measure.held_states(t, lines, edges[:-1] + [7.99], 0.6)
+    assert states == [0, 1, 2, None, 4, 5, 6, 7]
+    assert measure.rotation_errors(states) == 1
+
+
+def test_no_line_high_gives_no_state():
+    t, lines, edges = _rotation([0, 1, 2, 3, 4, 5, 6, 7])
+    lines[5] = [0.0] * len(t)
+    states = measure.held_states(t, lines, edges[:-1] + [7.99], 0.6)
+    assert states == [0, 1, 2, 3, 4, None, 6, 7]
+    assert measure.rotation_errors(states) == 1
+
+
 def test_rotation_signs_of_reversed_output():
     t = [0.0, 7.99, 8.0, 16.0]
     y = [0.28, 0.28, -0.28, -0.28]
@@ -128,6 +145,14 @@ def test_read_wrdata_case():
 def test_read_wrdata_garbled_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), ["vo", "vi"])
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_read_wrdata_non_finite_fails(tmp_path, word):
+    path = tmp_path / "nonfinite.txt"
+    path.write_text(f"time vo vi\n0 0.1 0.04\n1e-6 {word} 0.04\n2e-6 0.28 0.04\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), ["vo", "vi"])
 
 
 def test_read_wrdata_missing_fails():
@@ -177,20 +202,60 @@ def test_inverted_transfer_gives_the_same_nonlinearity():
         measure.nonlinearity_pct(inputs, outputs))
 
 
-def test_linearity_log_case():
-    with open(os.path.join(CASES, "linearity_log.txt")) as handle:
-        inputs, outputs = linearity.averaged_transfer(handle.read())
+def _linearity_data(path, transfer, timing, drop_after=None):
+    """Linearity-deck waveform: each state's staircase of 11 levels, settled."""
+    rows = ["time vo vi"]
+    for state, row in enumerate(linearity.level_ends(timing)):
+        for level, end in enumerate(row):
+            vin = -0.05 + 0.01 * level
+            start = row[level - 1] + timing[3] if level else end - 2 * timing[2]
+            for time in (start, end):
+                rows.append(f"{time:.9e} {transfer(state, vin):.12e} {vin:.12e}")
+    if drop_after is not None:
+        rows = [row for row in rows if row.startswith("time") or float(row.split()[0]) < drop_after]
+    path.write_text("\n".join(rows) + "\n")
+
+
+TIMING = (6e-6, 4e-6, 2e-6, 0.2e-6)
+
+
+def test_linearity_transient_of_a_straight_gain(tmp_path):
+    # each state has its own gain and offset, so the average is 7x plus an offset
+    path = tmp_path / "linearity.data"
+    _linearity_data(path, lambda k, x: 7 * (1 + 0.002 * (k - 3.5)) * x + 1e-4 * k, TIMING)
+    inputs, outputs = linearity.averaged_transfer(str(path), TIMING)
     assert inputs[0] == pytest.approx(-0.05)
-    assert outputs[10] == pytest.approx(0.35)
+    assert inputs[10] == pytest.approx(0.05)
+    assert outputs[10] == pytest.approx(0.35 + 3.5e-4)
     assert measure.nonlinearity_pct(inputs, outputs) == pytest.approx(0, abs=1e-6)
 
 
-def test_linearity_log_with_a_point_missing_fails():
-    with open(os.path.join(CASES, "linearity_log.txt")) as handle:
-        text = "\n".join(line for line in handle.read().splitlines()
-                         if not line.startswith("lin_out_75 "))
+@pytest.mark.parametrize("bow", [0.5, -0.5])
+def test_linearity_transient_of_a_square_bow(tmp_path, bow):
+    path = tmp_path / "linearity.data"
+    _linearity_data(path, lambda k, x: 7 * x + bow * x ** 2, TIMING)
+    inputs, outputs = linearity.averaged_transfer(str(path), TIMING)
+    assert measure.nonlinearity_pct(inputs, outputs) == pytest.approx(0.10714, abs=1e-5)
+
+
+def test_linearity_transient_cut_short_fails(tmp_path):
+    path = tmp_path / "linearity.data"
+    _linearity_data(path, lambda k, x: 7 * x, TIMING, drop_after=150e-6)
     with pytest.raises(measure.MeasureError):
-        linearity.averaged_transfer(text)
+        linearity.averaged_transfer(str(path), TIMING)
+
+
+def test_linearity_timing_comes_from_the_deck():
+    first, settle, step, edge = linearity.deck_timing()
+    assert first > 0 and settle >= step > edge > 0
+
+
+@pytest.mark.parametrize("bow", [0.5, -0.5])
+def test_square_bow_known_answer(bow):
+    # y = 7x + a x^2: the worst deviation is at the ends, 0.00075 of 0.7
+    inputs = [-0.05 + 0.01 * n for n in range(11)]
+    outputs = [7 * x + bow * x ** 2 for x in inputs]
+    assert measure.nonlinearity_pct(inputs, outputs) == pytest.approx(0.10714, abs=1e-5)
 
 
 def test_nonlinearity_of_flat_output_fails():

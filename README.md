@@ -87,10 +87,10 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 
 | Pin | Direction | Function |
 |---|---|---|
-| inp, inn | input | bridge sense wires, common mode near 1.25 V |
+| inp, inn | input | bridge sense wires, common mode near 1.25 V; must stay between vss and vdda, since a bridge excited before vdda is up feeds vdda through the input switches |
 | outp, outn | output | differential output, 2 pF converter load on each side |
 | clk | input | 64 kHz rotation clock |
-| en | input | high enables; low powers the bias down at once and resets the sequencer |
+| en | input | high enables; low powers the bias down at once and resets the sequencer; must be low while either supply rises and for one clock after both are valid |
 | pol | input | high crosses the inputs, so the output is inverted |
 | test | input | high holds the present state |
 | strobe | input | in test mode each rising edge steps the ring one position |
