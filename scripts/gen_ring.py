@@ -41,10 +41,6 @@ PMOS_REASON = "twice nmos, flat across 1.0 to 1.5 V"
 NMOS_L = "0.45u"
 PMOS_L = "0.4u"
 
-# Estimated wire loads, removed once the ring is drawn
-NODE_WIRE = "10f"
-PIN_WIRE = "40f"
-
 
 def control_pins():
     return [f"{kind}_{side}{j}" for kind in TYPES for j in range(NODES) for side in ("g", "b")]
@@ -102,11 +98,7 @@ def netlist():
             out += [nmos, pmos]
         out.append("")
 
-    out += [LINE, "* Wire load estimates", LINE, ""]
-    for j in range(NODES):
-        out.append(f"CWN{j}  n{j} vss {NODE_WIRE}")
-    for kind in TYPES:
-        out.append(f"CW{kind.upper()}  {kind} vss {PIN_WIRE}")
+    out.append("* Wire loads come from the extracted layout.")
     out.append("")
     out.append(".ends vitora_ring")
     return "\n".join(out) + "\n"
