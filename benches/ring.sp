@@ -44,10 +44,11 @@ Xring    f1 sp s1 s2 f2 sn
 + g1 b1 g2 b2 g3 b3 g4 b4 g5 b5 g6 b6 g7 b7 g0 b0
 + vdda 0 vitora_ring
 
-* Op-amp outputs force f1 and f2 through 1 kohm. +40 mV at the input gives
-* sp - sn = +280 mV, and the force voltages carry the switch drops on top.
+* Op-amp outputs force f1 and f2 through 1 kohm. At typical, force = 176 mV
+* gives sp - sn = +280 mV as +40 mV at the input does, after the drops in the
+* source and the force switch.
 .param vcm   = 1.25
-.param force = 0.16
+.param force = 0.176
 VF1      f1_src  0  {vcm + drive*force}
 VF2      f2_src  0  {vcm - drive*force}
 XRF1     f1_src  f1  0  rppd  w=1u  l=3.9u

@@ -262,9 +262,7 @@ def build(output):
     cell = layout.create_cell("vitora_ring")
     top, bottom = Row(True, cell, layout), Row(False, cell, layout)
 
-    # kit PCells, each made once and placed many times
-    unit = layout.create_cell("rppd", "SG13_dev",
-                              {"w": f"{UNIT_WIDTH}u", "l": f"{UNIT_LENGTH}u"})
+    # kit PCells, each variant made once and placed many times
     nmos = layout.create_cell("nmosHV", "SG13_dev", NMOS)
     pmos = layout.create_cell("pmosHV", "SG13_dev", PMOS)
     ptap = layout.create_cell("ptap1", "SG13_dev", {})
@@ -272,10 +270,12 @@ def build(output):
     for row in (top, bottom):
         row.nmos, row.pmos, row.ptap, row.ntap = nmos, pmos, ptap, ntap
 
-    # Unit row: position p holds R(p - 1) and the ends are dummies. The units
-    # are centred on the row, so a unit of another length keeps its middle.
+    # Unit row: position p holds R(p - 1) and the ends are dummies. Each unit
+    # is centred on the row, and its heads are wired where its length puts them.
     lengths = [UNIT_LENGTH] * ROW
     for position in range(ROW):
+        unit = layout.create_cell("rppd", "SG13_dev",
+                                  {"w": f"{UNIT_WIDTH}u", "l": f"{lengths[position]}u"})
         origin = (AXIS - lengths[position]) / 2
         cell.insert(pya.DCellInstArray(unit.cell_index(),
                                        pya.DTrans(position * PITCH, origin)))
