@@ -7,7 +7,7 @@ CONFIG   := signoff/vitora.toml
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ      := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq check typical signoff test slice clean
+.PHONY: all setup seq gds check typical signoff test slice clean
 
 all: seq
 
@@ -34,6 +34,17 @@ $(SEQ): rtl/vitora_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py build/seq/vitora_seq.json rtl/vitora_seq.sv $(KIT_SPICE) $@
 
 # ------------------------------------------------------------------------------
+# Ring layout
+# ------------------------------------------------------------------------------
+
+# The kit's PCells need KLayout's Python, which $(PYTHON_EXE) names.
+gds: build/gds/vitora_ring.gds
+
+build/gds/vitora_ring.gds: layout/vitora_ring.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/vitora_ring.py $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -43,13 +54,13 @@ check: setup
 typical: setup seq
 	signoff sim $(CONFIG) gain --corner typical
 
-signoff: setup seq
+signoff: setup seq gds
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: check seq
+test: check seq gds
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
