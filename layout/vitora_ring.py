@@ -68,18 +68,20 @@ BUS_STRAP = 0.4
 # Every level is given for the switch row above the units. The row below is
 # its mirror image about the middle of the unit row.
 AXIS = UNIT_LENGTH              # y' = AXIS - y maps the top row onto the bottom
-VSS_RAIL = (79.0, 79.5)
-HEAD_WIRE = (79.8, 80.4)
-FAN = [(80.8, 81.2), (81.5, 81.9), (82.2, 82.6)]
-PAD = (79.8, 82.6)
-NMOS_Y = 83.6
-PMOS_Y = 87.0
-NWELL = (86.3, 91.7)
-OXIDE = (82.9, 92.0)
-VDDA_RAIL = (92.1, 92.6)
-BUS = [(93.1 + 0.8 * k, 93.5 + 0.8 * k) for k in range(len(TYPES))]
-PTAP_Y = 84.2
-NTAP_Y = 88.5
+LANDING = 0.8                   # head metal grown away from the unit, for vias
+VSS_RAIL = (79.3, 79.8)
+HEAD_WIRE = (80.1, 80.9)
+FAN = [(81.3, 81.7), (82.0, 82.4), (82.7, 83.1)]
+PAD = (80.1, 83.1)
+NMOS_Y = 84.1
+PMOS_Y = 87.5
+NWELL = (86.8, 92.2)
+OXIDE = (83.4, 92.5)
+VDDA_RAIL = (92.6, 93.1)
+BUS = [(93.6 + 0.8 * k, 94.0 + 0.8 * k) for k in range(len(TYPES))]
+PTAP_Y = 84.7
+NTAP_Y = 89.0
+LINK = (-1.2, 4.8)              # N0 link over the lower unit ends, as drawn
 
 LEFT = -4.6                     # supply joiners
 RIGHT = 107.0                   # end of rails, wells and oxide
@@ -175,22 +177,13 @@ def draw_switch(row, node, kind, centre, level):
     return node_x
 
 
-def via_array(row, layer, star_x):
-    for i in range(4):
-        for j in range(5):
-            x = star_x - 0.75 + 0.5 * i
-            y = PAD[0] + 0.3 + 0.5 * j
-            row.rect(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
 def draw_group(row, node, star_x):
     """Star pad of one node and its six switches."""
-    row.rect("Metal2", star_x - 1.0, PAD[0], star_x + 1.0, PAD[1])
     row.rect("Metal3", star_x - 1.0, PAD[0], star_x + 1.0, PAD[1])
-    via_array(row, "Via2", star_x)
 
-    # Each switch reaches the pad on a line of its own, outer columns lowest,
-    # so no line carries another switch's current.
+    # Each switch and each unit head reaches the pad on a Metal3 line of its
+    # own, so no line carries another's current and no via lies between the
+    # sense taps and the unit heads.
     for kind, offset in zip(TYPES, COLUMNS):
         level = {8.0: 0, 5.0: 1, 2.0: 2}[abs(offset)]
         node_x = draw_switch(row, node, kind, star_x + offset, level)
@@ -199,29 +192,45 @@ def draw_group(row, node, star_x):
         row.rect("Metal3", strap_edge, FAN[level][0], pad_edge, FAN[level][1])
 
 
+def draw_landing(row, x, length):
+    """Head metal grown to a landing with four Via1."""
+    low, _ = head(length)
+    row.rect("Metal1", x - 0.48, low, x + 0.48, low + LANDING)
+    row.rect("Metal2", x - 0.4, low, x + 0.4, low + LANDING)
+    for dx in (-0.21, 0.21):
+        for y in (low + 0.145, low + 0.555):
+            row.rect("Via1", x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+    return low + 0.145, low + 0.555
+
+
+def draw_via2_pair(row, x, ys):
+    for dx in (-0.21, 0.21):
+        for y in ys:
+            row.rect("Via2", x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+
+
 def draw_head_wire(row, star_x, x, length):
     """Own wire from one unit head to the star pad."""
-    low, high = head(length)
-    for dx in (-0.21, 0.21):
-        row.rect("Via1", x + dx - VIA / 2, (low + high) / 2 - VIA / 2,
-                 x + dx + VIA / 2, (low + high) / 2 + VIA / 2)
+    low, _ = head(length)
+    draw_landing(row, x, length)
     row.rect("Metal2", x - 0.4, low, x + 0.4, HEAD_WIRE[1])
-    pad_edge = star_x - 1.0 if x < star_x else star_x + 1.0
-    row.rect("Metal2", x, HEAD_WIRE[0], pad_edge, HEAD_WIRE[1])
+    middle = sum(HEAD_WIRE) / 2
+    draw_via2_pair(row, x, (middle - 0.205, middle + 0.205))
+    if x < star_x:
+        row.rect("Metal3", x - 0.4, HEAD_WIRE[0], star_x - 1.0, HEAD_WIRE[1])
+    else:
+        row.rect("Metal3", star_x + 1.0, HEAD_WIRE[0], x + 0.4, HEAD_WIRE[1])
 
 
 def draw_long_link(top, bottom, star_x, x, length):
-    """Wide Metal4 link from R0's lower head over the row to the N0 star pad."""
-    low, high = head(length)
-    for dx in (-0.21, 0.21):
-        bottom.via("Via1", x + dx, (low + high) / 2, "Metal1", "Metal2")
-        bottom.via("Via2", x + dx, (low + high) / 2, "Metal2", "Metal3")
-        bottom.via("Via3", x + dx, (low + high) / 2, "Metal3", "Metal4")
-    bottom.rect("Metal2", x - 0.48, low, x + 0.48, high)
-    bottom.rect("Metal3", x - 0.48, low, x + 0.48, high)
-    top.rect("Metal4", x - 0.5, -1.3, star_x + 1.0, 2.7)
-    bottom.rect("Metal4", star_x - 1.0, PAD[1], star_x + 1.0, AXIS - 2.7)
-    via_array(bottom, "Via3", star_x)
+    """Wide Metal3 link from R0's lower head over the unit ends to the N0 pad.
+
+    The vias stay as many as on every other head wire, so R0 differs from the
+    other units only by the link's length of Metal3.
+    """
+    draw_via2_pair(bottom, x, draw_landing(bottom, x, length))
+    top.rect("Metal3", x - 0.5, LINK[0], star_x + 1.0, LINK[1])
+    bottom.rect("Metal3", star_x - 1.0, PAD[0], star_x + 1.0, AXIS - LINK[0])
 
 
 def draw_taps(row, positions):
