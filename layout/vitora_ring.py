@@ -81,7 +81,7 @@ VDDA_RAIL = (92.6, 93.1)
 BUS = [(93.6 + 0.8 * k, 94.0 + 0.8 * k) for k in range(len(TYPES))]
 PTAP_Y = 84.7
 NTAP_Y = 89.0
-LINK = (-1.2, 4.8)              # N0 link over the lower unit ends, as drawn
+LINK = (-1.2, 4.8)              # N0 link over the lower unit ends, not mirrored
 
 LEFT = -4.6                     # supply joiners
 RIGHT = 107.0                   # end of rails, wells and oxide
@@ -94,10 +94,11 @@ VIA_PAD = 0.29
 class Row:
     """One switch row: top (as drawn) or bottom (mirrored)."""
 
-    def __init__(self, top, cell, layout):
+    def __init__(self, top, cell, layout, devices):
         self.top = top
         self.cell = cell
         self.layout = layout
+        self.devices = devices
 
     def y(self, value):
         return value if self.top else AXIS - value
@@ -107,10 +108,12 @@ class Row:
         box = pya.DBox(min(x1, x2), ya, max(x1, x2), yb)
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
+    def cut(self, layer, x, y):
+        self.rect(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
     def via(self, layer, x, y, below, above):
-        half = VIA / 2
         pad = VIA_PAD / 2
-        self.rect(layer, x - half, y - half, x + half, y + half)
+        self.cut(layer, x, y)
         self.rect(below, x - pad, y - pad, x + pad, y + pad)
         self.rect(above, x - pad, y - pad, x + pad, y + pad)
 
@@ -119,7 +122,7 @@ class Row:
             trans = pya.DTrans(x, y)
         else:
             trans = pya.DTrans(pya.DTrans.M0, x, AXIS - y)
-        self.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        self.cell.insert(pya.DCellInstArray(self.devices[device].cell_index(), trans))
 
     def label(self, layer, text, x1, y1, x2, y2):
         self.rect(layer, x1, y1, x2, y2)
@@ -145,8 +148,8 @@ def head(length):
 def draw_switch(row, node, kind, centre, level):
     nmos_x = centre - NMOS_GATE
     pmos_x = centre - PMOS_GATE
-    row.place(row.nmos, nmos_x, NMOS_Y)
-    row.place(row.pmos, pmos_x, PMOS_Y)
+    row.place("nmos", nmos_x, NMOS_Y)
+    row.place("pmos", pmos_x, PMOS_Y)
 
     # gate contacts, nmos below and pmos above
     row.rect("GatPoly", centre - 0.225, NMOS_Y - 0.6, centre + 0.225, NMOS_Y - 0.18)
@@ -197,16 +200,14 @@ def draw_landing(row, x, length):
     low, _ = head(length)
     row.rect("Metal1", x - 0.48, low, x + 0.48, low + LANDING)
     row.rect("Metal2", x - 0.4, low, x + 0.4, low + LANDING)
-    for dx in (-0.21, 0.21):
-        for y in (low + 0.145, low + 0.555):
-            row.rect("Via1", x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+    draw_cuts(row, "Via1", x, (low + 0.145, low + 0.555))
     return low + 0.145, low + 0.555
 
 
-def draw_via2_pair(row, x, ys):
+def draw_cuts(row, layer, x, ys):
     for dx in (-0.21, 0.21):
         for y in ys:
-            row.rect("Via2", x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+            row.cut(layer, x + dx, y)
 
 
 def draw_head_wire(row, star_x, x, length):
@@ -215,7 +216,7 @@ def draw_head_wire(row, star_x, x, length):
     draw_landing(row, x, length)
     row.rect("Metal2", x - 0.4, low, x + 0.4, HEAD_WIRE[1])
     middle = sum(HEAD_WIRE) / 2
-    draw_via2_pair(row, x, (middle - 0.205, middle + 0.205))
+    draw_cuts(row, "Via2", x, (middle - 0.205, middle + 0.205))
     if x < star_x:
         row.rect("Metal3", x - 0.4, HEAD_WIRE[0], star_x - 1.0, HEAD_WIRE[1])
     else:
@@ -228,16 +229,16 @@ def draw_long_link(top, bottom, star_x, x, length):
     The vias stay as many as on every other head wire, so R0 differs from the
     other units only by the link's length of Metal3.
     """
-    draw_via2_pair(bottom, x, draw_landing(bottom, x, length))
+    draw_cuts(bottom, "Via2", x, draw_landing(bottom, x, length))
     top.rect("Metal3", x - 0.5, LINK[0], star_x + 1.0, LINK[1])
     bottom.rect("Metal3", star_x - 1.0, PAD[0], star_x + 1.0, AXIS - LINK[0])
 
 
 def draw_taps(row, positions):
     for x in positions:
-        row.place(row.ptap, x - 0.39, PTAP_Y)
+        row.place("ptap", x - 0.39, PTAP_Y)
         row.rect("Metal1", x - 0.25, VSS_RAIL[0], x + 0.25, PTAP_Y + 0.69)
-        row.place(row.ntap, x - 0.5, NTAP_Y)
+        row.place("ntap", x - 0.5, NTAP_Y)
         row.rect("Metal1", x - 0.25, NTAP_Y + 0.5, x + 0.25, VDDA_RAIL[1])
 
 
@@ -269,15 +270,16 @@ def build(output):
     layout = pya.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("vitora_ring")
-    top, bottom = Row(True, cell, layout), Row(False, cell, layout)
 
     # kit PCells, each variant made once and placed many times
-    nmos = layout.create_cell("nmosHV", "SG13_dev", NMOS)
-    pmos = layout.create_cell("pmosHV", "SG13_dev", PMOS)
-    ptap = layout.create_cell("ptap1", "SG13_dev", {})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-    for row in (top, bottom):
-        row.nmos, row.pmos, row.ptap, row.ntap = nmos, pmos, ptap, ntap
+    devices = {
+        "nmos": layout.create_cell("nmosHV", "SG13_dev", NMOS),
+        "pmos": layout.create_cell("pmosHV", "SG13_dev", PMOS),
+        "ptap": layout.create_cell("ptap1", "SG13_dev", {}),
+        "ntap": layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"}),
+    }
+    top = Row(True, cell, layout, devices)
+    bottom = Row(False, cell, layout, devices)
 
     # Unit row: position p holds R(p - 1) and the ends are dummies. Each unit
     # is centred on the row, and its heads are wired where its length puts them.
