@@ -16,7 +16,7 @@ import pya
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"],
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# Marker and text layers of the PCells only clutter the picture.
+# marker and text layers of the PCells
 HIDDEN = {(63, 0), (51, 0), (52, 0), (40, 0), (189, 0), (32, 0), (128, 0), (111, 0)}
 
 
@@ -32,10 +32,14 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
 
+    # drawing layers only
     layout = view.active_cellview().layout()
     for layer in view.each_layer():
-        info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
-        if info is None or (info.layer, info.datatype) in HIDDEN or info.datatype not in (0,):
+        if layer.layer_index() < 0:
+            layer.visible = False
+            continue
+        info = layout.get_info(layer.layer_index())
+        if info.datatype != 0 or (info.layer, info.datatype) in HIDDEN:
             layer.visible = False
 
     box = view.active_cellview().cell.dbbox()
