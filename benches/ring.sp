@@ -64,12 +64,14 @@ XCN      sn  0  cap_cmim  w=36.5u  l=36.5u
 
 .control
 set noaskquit
-let worst   = 0
-let outputs = vector(2)
-let inputs  = vector(2)
-let failed  = 0
+let worst  = 0
+let failed = 0
 
+* A state whose two drives do not give inputs of opposite sign had an
+* operating point that failed, so it is counted rather than judged.
 foreach k 0 1 2 3 4 5 6 7
+  let outputs = 0*vector(2)
+  let inputs  = 0*vector(2)
   foreach side 0 1
     if $side = 0
       alterparam drive = 1
@@ -79,26 +81,26 @@ foreach k 0 1 2 3 4 5 6 7
     alterparam state = $k
     reset
     op
-    if length(v(sp)) = 0
-      let failed = failed + 1
-    else
-      let outputs[$side] = v(sp) - v(sn)
-      let inputs[$side]  = v(s1) - v(s2)
-    end
+    let outputs[$side] = v(sp) - v(sn)
+    let inputs[$side]  = v(s1) - v(s2)
     destroy
   end
-  let ratio = (outputs[0] - outputs[1])/(inputs[0] - inputs[1])
-  let error = 100*(ratio/7 - 1)
-  echo "ratio_err_pct_$k = $&error"
-  if abs(error) > abs(worst)
-    let worst = error
+  if inputs[0] > 0 and inputs[1] < 0
+    let ratio = (outputs[0] - outputs[1])/(inputs[0] - inputs[1])
+    let error = 100*(ratio/7 - 1)
+    echo "ratio_err_pct_$k = $&error"
+    if abs(error) > abs(worst)
+      let worst = error
+    end
+  else
+    let failed = failed + 1
   end
 end
 
 if failed = 0
   echo "ratio_err_pct = $&worst"
 else
-  echo "ring bench failed: $&failed operating points without a solution"
+  echo "ring bench failed: $&failed states without both operating points"
 end
 .endc
 
