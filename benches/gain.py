@@ -92,26 +92,10 @@ def windows(late=0):
     return first, second, reversal
 
 
-def clock_source(vddl, stop):
-    """64 kHz clock with 2 ns edges, each written as ten PWL segments.
-
-    The corners of a PWL are breakpoints, so the solver steps through the
-    flip-flops' switching. With one 2 ns segment and a 1 us maximum step, the
-    one-hot register once captured a wrong state, and other runs stopped with
-    'timestep too small' at a clock edge.
-    """
-    points = [(0.0, 0.0)]
-    rise = PERIOD / 2 - 1e-9
-    while rise < stop:
-        fall = rise + PERIOD / 2
-        points += [(rise + n * 0.2e-9, vddl * n / 10) for n in range(11)]
-        points += [(fall + n * 0.2e-9, vddl * (10 - n) / 10) for n in range(11)]
-        rise += PERIOD
-    pairs = [f"{time:.12g} {level:.6g}" for time, level in points]
-    lines = ["Vclk clk_src 0 pwl("]
-    lines += ["+ " + " ".join(pairs[n:n + 6]) for n in range(0, len(pairs), 6)]
-    lines.append("+ )")
-    return "\n".join(lines)
+def clock_source(vddl):
+    """64 kHz clock with 2 ns edges, rising first at PERIOD / 2."""
+    return (f"Vclk clk_src 0 pulse(0 {vddl} {PERIOD / 2 - 1e-9:.9g} 2n 2n "
+            f"{PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})")
 
 
 def rotating_deck(polarity, vddl, stop, data):
@@ -137,7 +121,7 @@ def rotating_deck(polarity, vddl, stop, data):
         f"Xbridge exc_p exc_n inp inn 0 bench_bridge x={IMBALANCE}",
         "",
         "* logic pins through kit buffers",
-        clock_source(vddl, stop),
+        clock_source(vddl),
         f"Ven en_src 0 pwl(0 0 3u 0 3.002u {vddl})",
         f"Vpol pol_src 0 {vddl if polarity else 0}",
         "Vtest test_src 0 0",

@@ -132,7 +132,9 @@ foreach level -0.02 0 0.02
     end
     destroy
 
-    * 1 common mode, 2 differential, 3 op-amp 1 alone, 4 op-amp 2 alone
+    * 1 common mode, 2 differential, 3 op-amp 1 alone, 4 op-amp 2 alone.
+    * Every loop crosses between 1 and 6 MHz and the differential loop still
+    * has a gain of about 4 at 100 kHz at slow, so the sweep starts there.
     foreach mode 1 2 3 4
       let weight1 = 1
       let weight2 = 1
@@ -153,7 +155,7 @@ foreach level -0.02 0 0.02
       alter ii2 acmag = abs(weight2)
       alter vv2 acphase = phase2
       alter ii2 acphase = phase2
-      ac dec 40 1k 300meg
+      ac dec 40 100k 100meg
 
       * returned over applied signal of each injection, summed over the
       * injected inputs with their signs

@@ -106,7 +106,7 @@ Xd_sn_7  c_sn_7 sn_g7 sn_b7 vddl vdda vss vitora_swdrv
 * ------------------------------------------------------------------------------
 
 * Routes between the op-amps, the polarity multiplexer and the ring pins.
-* The ring carries its own estimates along its length.
+* The ring's own wiring comes from its extracted layout.
 Cw_f1    f1    vss  20f
 Cw_f2    f2    vss  20f
 Cw_s1    s1    vss  10f
