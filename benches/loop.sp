@@ -132,16 +132,36 @@ foreach level -0.02 0 0.02
     end
     destroy
 
-    * 1 common mode, 2 differential, 3 op-amp 1 alone, 4 op-amp 2 alone.
-    * Every loop crosses between 1 and 6 MHz and the differential loop still
-    * has a gain of about 4 at 100 kHz at slow, so the sweep starts there.
+    * The loops are linear, so one sweep with each break injected alone
+    * gives every mode by superposition. Every loop crosses between 0.5 and
+    * 6 MHz and the differential loop still has a gain of about 5 at
+    * 100 kHz at slow, so the sweep starts there.
+    alter vv1 acmag = 1
+    alter ii1 acmag = 1
+    alter vv2 acmag = 0
+    alter ii2 acmag = 0
+    ac dec 40 100k 100meg
+    let sense1 = v(vsense1)
+    let sense2 = v(vsense2)
+    let opin1  = v(vopin1)
+    let opin2  = v(vopin2)
+    let return1 = i(vr1)
+    let return2 = i(vr2)
+    let applied1 = i(va1)
+    let applied2 = i(va2)
+    set first = $curplot
+    alter vv1 acmag = 0
+    alter ii1 acmag = 0
+    alter vv2 acmag = 1
+    alter ii2 acmag = 1
+    ac dec 40 100k 100meg
+
+    * 1 common mode, 2 differential, 3 op-amp 1 alone, 4 op-amp 2 alone
     foreach mode 1 2 3 4
       let weight1 = 1
       let weight2 = 1
-      let phase2 = 0
       if $mode = 2
         let weight2 = -1
-        let phase2 = 180
       end
       if $mode = 3
         let weight2 = 0
@@ -149,18 +169,19 @@ foreach level -0.02 0 0.02
       if $mode = 4
         let weight1 = 0
       end
-      alter vv1 acmag = abs(weight1)
-      alter ii1 acmag = abs(weight1)
-      alter vv2 acmag = abs(weight2)
-      alter ii2 acmag = abs(weight2)
-      alter vv2 acphase = phase2
-      alter ii2 acphase = phase2
-      ac dec 40 100k 100meg
 
-      * returned over applied signal of each injection, summed over the
-      * injected inputs with their signs
-      let voltage_gain = -(weight1*v(vsense1) + weight2*v(vsense2))/(weight1*v(vopin1) + weight2*v(vopin2))
-      let current_gain = (weight1*i(vr1) + weight2*i(vr2))/(-weight1*i(va1) - weight2*i(va2))
+      * each node's response to both injections with their weights, then
+      * returned over applied signal summed over the injected inputs
+      let vs1 = weight1*{$first}.sense1 + weight2*v(vsense1)
+      let vs2 = weight1*{$first}.sense2 + weight2*v(vsense2)
+      let vo1 = weight1*{$first}.opin1 + weight2*v(vopin1)
+      let vo2 = weight1*{$first}.opin2 + weight2*v(vopin2)
+      let ir1 = weight1*{$first}.return1 + weight2*i(vr1)
+      let ir2 = weight1*{$first}.return2 + weight2*i(vr2)
+      let ia1 = weight1*{$first}.applied1 + weight2*i(va1)
+      let ia2 = weight1*{$first}.applied2 + weight2*i(va2)
+      let voltage_gain = -(weight1*vs1 + weight2*vs2)/(weight1*vo1 + weight2*vo2)
+      let current_gain = (weight1*ir1 + weight2*ir2)/(-weight1*ia1 - weight2*ia2)
       let loop_gain = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
       let loop_mag = mag(loop_gain)
       let loop_phase = 180/pi*cph(loop_gain)
@@ -190,8 +211,8 @@ foreach level -0.02 0 0.02
           let worst_op2 = min(worst_op2, margin)
         end
       end
-      destroy
     end
+    destroy all
   end
 end
 
