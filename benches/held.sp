@@ -14,10 +14,11 @@ vitora held-state gains
 * ------------------------------------------------------------------------------
 
 * Supplies ramp from zero and the run starts without an operating point,
-* because the switch-driver latches defeat the DC solver under mismatch.
+* because the switch-driver latches defeat the DC solver under mismatch. en
+* rises once both supplies are up, as the pin table requires.
 Vdda     vdda   0  pwl(0 0 1u {vdd})
 Vddl     vddl   0  pwl(0 0 1u {vddl})
-Ven      en     0  pwl(0 0 1u {vddl})
+Ven      en     0  pwl(0 0 1.5u 0 1.502u {vddl})
 Vpols    pols   0  pwl(0 0 1u {vddl*(1-polarity)})
 Vpolx    polx   0  pwl(0 0 1u {vddl*polarity})
 

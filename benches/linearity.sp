@@ -13,7 +13,7 @@ vitora linearity of the averaged held-state transfer
 
 Vdda     vdda   0  pwl(0 0 1u {vdd})
 Vddl     vddl   0  pwl(0 0 1u {vddl})
-Ven      en     0  pwl(0 0 1u {vddl})
+Ven      en     0  pwl(0 0 1.5u 0 1.502u {vddl})
 Vpols    pols   0  pwl(0 0 1u {vddl})
 Vpolx    polx   0  0
 
