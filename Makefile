@@ -2,7 +2,8 @@
 # Makefile   Build, simulate and sign off vitora
 # ==============================================================================
 
-PYTHON   ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG   := signoff/vitora.toml
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ      := build/seq/vitora_seq.sp
@@ -19,6 +20,9 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v yosys >/dev/null || { echo "yosys is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v vvp >/dev/null || { echo "vvp is missing"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout" 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
@@ -38,7 +42,7 @@ $(SEQ): rtl/vitora_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 # ------------------------------------------------------------------------------
 
 # The kit's PCells need KLayout's Python, which $(PYTHON_EXE) names.
-gds: build/gds/vitora_ring.gds
+gds: setup build/gds/vitora_ring.gds
 
 build/gds/vitora_ring.gds: layout/vitora_ring.py
 	mkdir -p build/gds

@@ -83,6 +83,45 @@ point with en high instead of the ramp failed gmin stepping at slow. The
 bench bridge now has the capacitance of its cable, about 7 pF on each force
 and sense wire, and the slice then ran through the ramp.
 
+1.7 Co-simulated sequencer stepped twice per clock
+--------------------------------------------------
+
+In the first gain transient with the co-simulated sequencer (slow corner)
+the ring read 32 rotation errors and the one-hot lines piled up (1 and 3
+high, then 1, 3, 5 and 7). The RTL, printed from inside the wrapper, stepped
+on both clock edges. The adc_bridge gave an unknown value between its
+in_low of 0.45 V and in_high of 0.55 V, and Icarus counts both 0 to x and
+x to 1 as rising edges. The two steps fell in one instant, and the
+dac_bridge kept only one of the two output changes. Fix: one threshold at
+half of vddl (in_low = in_high). The same bench then rotated once per clock
+at slow, from the fourth clock edge after en as designed.
+
+1.8 Slow power-up of the gain transient
+---------------------------------------
+
+With the co-simulated sequencer the slow gain transient ran through the
+supply ramp at both polarities (signoff sim gain at slow, commit 15b8029),
+so the stop of the first cut's gate netlist in the ramp (6.1) is gone from
+the gain bench. The gate netlist now runs at transistor level in its own
+bench, seq_gates, which starts with vddl already up and en low.
+
+1.9 Held and linearity levels read between the solver's points
+--------------------------------------------------------------
+
+The linearity sweep as one transient first used 2 us levels read over a
+0.5 us window, and gave 0.033 % at typical against 0.00012 % from the
+first cut's operating points. Two causes were found in the waveforms. Once
+settled the solver steps up to 1 us, so a short window averaged the straight
+line to a point still inside the previous step. The output also still moved
+by up to 0.1 mV at the end of a 2 us level, by a different amount at each
+level. Fix: every level is read at its end, which is a corner of the
+excitation's PWL, so the solver has a settled point exactly there, and each
+level lasts 5 us. The typical figure is now 0.00046 % (signoff sim linearity
+at typical, commit 15b8029) and the run took 249 s of CPU. The held bench
+reads its levels the same way. On the same held waveform the window gave a
+mean error of -0.00352 % and the point -0.00259 %, against -0.00228 % from
+the first cut's 16 us states.
+
 2 Op-amp
 ========
 
