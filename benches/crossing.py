@@ -11,6 +11,7 @@ run folder. The deck's own figures are printed unchanged.
 import argparse
 import os
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -18,6 +19,13 @@ import ngspice  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CONFIG = "signoff/vitora.toml"
+
+
+def spice_options(root):
+    """The simulator options of the sign-off configuration."""
+    with open(os.path.join(root, CONFIG), "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
 
 
 def header(process, temp, vdd, vddl, passives, options):
@@ -43,17 +51,18 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vddl", type=float, required=True)
     parser.add_argument("--passives", default="typ", choices=["typ", "wcs", "bcs"])
-    parser.add_argument("--options", default="reltol=1e-4 method=gear")
+    parser.add_argument("--options", help="simulator options, by default those of the sign-off configuration")
     args = parser.parse_args(argv)
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    options = args.options if args.options is not None else spice_options(root)
     folder = os.environ["SIGNOFF_DIR"]
     ngspice.write_spiceinit(folder, root)
 
     with open(os.path.join(root, args.deck)) as handle:
         body = handle.read().splitlines()[1:]
     title = f"* {args.deck} at {args.process}, {args.temp} C, {args.vdd} V, vddl {args.vddl} V"
-    deck = [title, header(args.process, args.temp, args.vdd, args.vddl, args.passives, args.options)]
+    deck = [title, header(args.process, args.temp, args.vdd, args.vddl, args.passives, options)]
     try:
         stdout, _ = ngspice.run(folder, "crossing", "\n".join(deck + body) + "\n")
     except measure.MeasureError as error:

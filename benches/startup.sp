@@ -1,6 +1,6 @@
 * vitora bias start-up testbench
 * ==============================================================================
-* startup.sp   Bias start-up after a supply ramp, and power-down
+* startup.sp   Bias start-up, power-down and drivers without vddl
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -17,12 +17,39 @@ RCM2  vcm  vcm2 10k
 .ends startup_case
 
 * ------------------------------------------------------------------------------
+* Ring and polarity drivers with their switches
+* ------------------------------------------------------------------------------
+
+* Two ring switches, each driven alone as in the ring, and the polarity
+* multiplexer with both of its drivers. Every switch joins two nodes that
+* rest at vss, as in an unpowered ring.
+.subckt switch_set ctl vddl vdda vss
+XDF1  ctl  g1 b1 vddl vdda vss                vitora_swdrv
+XDF2  ctl  g2 b2 vddl vdda vss                vitora_swdrv
+XTN1  n1   g1 n2 vss  sg13_hv_nmos w=2u l=0.45u
+XTP1  n1   b1 n2 vdda sg13_hv_pmos w=4u l=0.4u
+XTN2  n2   g2 n3 vss  sg13_hv_nmos w=2u l=0.45u
+XTP2  n2   b2 n3 vdda sg13_hv_pmos w=4u l=0.4u
+RN1   n1   vss 20k
+RN2   n2   vss 20k
+RN3   n3   vss 20k
+XDS   ctl  gs bs vddl vdda vss                vitora_swdrv
+XDX   ctl  gx bx vddl vdda vss                vitora_swdrv
+XPOL  inp  inn a1 a2 gs bs gx bx vdda vss     vitora_polmux
+RINP  inp  vss 10k
+RINN  inn  vss 10k
+RA1   a1   vss 1meg
+RA2   a2   vss 1meg
+.ends switch_set
+
+* ------------------------------------------------------------------------------
 * Stimuli
 * ------------------------------------------------------------------------------
 
 .param tramp = 10u
 .param edge  = 2n
 .param toff  = 60u
+.param tlate = 30u
 
 VCM   vcm_src 0 1.25
 RCM   vcm_src vcm 1k
@@ -65,9 +92,33 @@ RLC   vddl_c_src vddl_c 1
 RENC  ctl_c_src  ctl_c  100
 XCC   ctl_c vcm vddl_c vdda_c vddb_c 0 startup_case
 
+* case d, vddl held at 0 while vdda ramps
+* Every driver input is at 0 V, as an unpowered sequencer leaves it.
+VSD   vdda_d_src 0 pwl(0 0 {tramp} {vdd})
+RSD   vdda_d_src vdda_d 1
+RLD   0 vddl_d 1
+RCTD  0 ctl_d 100
+XCD   ctl_d vcm vddl_d vdda_d vdda_d 0 startup_case
+XSWD  ctl_d vddl_d vdda_d 0 switch_set
+
+* case e, vddl ramps after vdda is up
+VSE   vdda_e_src 0 pwl(0 0 {tramp} {vdd})
+VLE   vddl_e_src 0 pwl(0 0 {tlate} 0 {tlate+tramp} {vddl})
+RSE   vdda_e_src vdda_e 1
+RLE   vddl_e_src vddl_e 1
+RCTE  0 ctl_e 100
+XCE   ctl_e vcm vddl_e vdda_e vdda_e 0 startup_case
+XSWE  ctl_e vddl_e vdda_e 0 switch_set
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+
+* Unpowered latch and inverter nodes have almost no conductance at -40 C, and
+* the slow run spent 15 minutes factoring the matrix. 1 Tohm from every node
+* ends that. It adds about 0.1 nA to idd_off_ua and changes the row figures
+* only in their last digits.
+.option rshunt=1e12
 
 .control
 
@@ -109,7 +160,15 @@ save @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]
 save @n.xca.xbias.xms3.nsg13_hv_pmos[ids] @n.xca.xbias.xms5.nsg13_hv_nmos[ids]
 save @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] @n.xcb.xbias.xms5.nsg13_hv_nmos[ids]
 save i(vscb) v(xca.en) v(xcb.en) v(xcc.en)
-tran 10n 80u
+save @n.xcd.xbias.xmo1.nsg13_hv_nmos[ids] @n.xce.xbias.xmo1.nsg13_hv_nmos[ids]
+save v(vdda_d) v(xswd.g1) v(xswd.b1) v(xswd.g2) v(xswd.b2)
+save v(xswd.gs) v(xswd.bs) v(xswd.gx) v(xswd.bx)
+save v(vdda_e) v(xswe.g1) v(xswe.b1) v(xswe.g2) v(xswe.b2)
+save v(xswe.gs) v(xswe.bs) v(xswe.gx) v(xswe.bx)
+* A 10 ns ceiling on the step took 8,500 points and 270 s at typical, 100 ns
+* took 1,500 points and gave the same figures within 1 %. Every edge is a
+* source breakpoint, so the solver still steps finely there.
+tran 10n 80u 0 100n
 
 meas tran a_max max @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
 meas tran a_min min @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
@@ -126,6 +185,28 @@ meas tran c_en when v(xcc.en)=$vhalf_s fall=1
 meas tran c_off when @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]=$ilow_s fall=last
 meas tran c_ib find @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids] at=80u
 meas tran c_idd find i(vscb) at=80u
+
+* A failed measure or let keeps the value it had, so these start failing.
+let d_ib     = 1
+let e_ib     = 1
+let d_closed = 1000
+let e_closed = 1000
+meas tran d_ib max @n.xcd.xbias.xmo1.nsg13_hv_nmos[ids] from=0 to=80u
+meas tran e_ib max @n.xce.xbias.xmo1.nsg13_hv_nmos[ids] from=0 to=80u
+
+* A switch counts as closed if its nmos gate rises above half of vdda or its
+* pmos gate falls below it. The count starts once vdda passes 0.5 V, since
+* below that the driver's gates are not logic levels yet.
+let d_live = v(vdda_d) gt 0.5
+let e_live = v(vdda_e) gt 0.5
+let d_half = 0.5*v(vdda_d)
+let e_half = 0.5*v(vdda_e)
+foreach sw 1 2 s x
+  let d_on_$sw = d_live and ((v(xswd.g$sw) gt d_half) or (v(xswd.b$sw) lt d_half))
+  let e_on_$sw = e_live and ((v(xswe.g$sw) gt e_half) or (v(xswe.b$sw) lt e_half))
+end
+let d_closed = vecmax(d_on_1) + vecmax(d_on_2) + vecmax(d_on_s) + vecmax(d_on_x)
+let e_closed = vecmax(e_on_1) + vecmax(e_on_2) + vecmax(e_on_s) + vecmax(e_on_x)
 
 * figures
 let iref = $iref_s
@@ -159,6 +240,18 @@ echo "t_on_b_ns = $&t_on_b_ns"
 echo "t_off_ns = $&t_off_ns"
 echo "ioff_ua = $&ioff_ua"
 echo "idd_off_ua = $&idd_off_ua"
+
+* without vddl
+let unpowered_d_bias_pct = 100*d_ib/iref
+let unpowered_e_bias_pct = 100*e_ib/iref
+let unpowered_bias_pct   = max(unpowered_d_bias_pct, unpowered_e_bias_pct)
+let unpowered_closed     = d_closed + e_closed
+echo "unpowered_d_bias_pct = $&unpowered_d_bias_pct"
+echo "unpowered_e_bias_pct = $&unpowered_e_bias_pct"
+echo "unpowered_bias_pct = $&unpowered_bias_pct"
+echo "unpowered_d_closed = $&d_closed"
+echo "unpowered_e_closed = $&e_closed"
+echo "unpowered_closed = $&unpowered_closed"
 .endc
 
 .end

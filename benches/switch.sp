@@ -146,8 +146,12 @@ let flip   = flip_a and flip_b
 let t_close_ns = 1e9*max(ga_r1-tck1, max(gb_r1-tck2, ga_r2-tck3))
 let t_open_ns  = 1e9*max(gb_f1-tck1, max(ga_f1-tck2, gb_f2-tck3))
 
-* dead time from the opening nmos gate to the closing one
-let dead_ns = 1e9*min(ga_r1-gb_f1, min(gb_r1-ga_f1, ga_r2-gb_f2))
+* dead time from the opening nmos gate to the closing one, at each edge
+let dead1       = ga_r1-gb_f1
+let dead2       = gb_r1-ga_f1
+let dead3       = ga_r2-gb_f2
+let dead_min_ns = 1e9*min(dead1, min(dead2, dead3))
+let dead_max_ns = 1e9*max(dead1, max(dead2, dead3))
 
 * a switch conducts from its first gate crossing to its last
 let open1      = max(gb_f1, gbb_r1)
@@ -169,7 +173,8 @@ let idd_ua = -1e6*idd_avg
 echo "flip = $&flip"
 echo "t_close_ns = $&t_close_ns"
 echo "t_open_ns = $&t_open_ns"
-echo "dead_ns = $&dead_ns"
+echo "dead_min_ns = $&dead_min_ns"
+echo "dead_max_ns = $&dead_max_ns"
 echo "overlap_ns = $&overlap_ns"
 echo "toff_ns = $&toff_ns"
 echo "idd_ua = $&idd_ua"

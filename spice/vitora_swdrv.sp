@@ -23,6 +23,13 @@ XML2  x    inb  vss   vss   sg13_hv_nmos w=8u   l=0.45u   ; 1.08 V gate, wins ov
 XML3  xb   x    vdda  vdda  sg13_hv_pmos w=1u   l=4u      ; weak load, ratioed
 XML4  x    xb   vdda  vdda  sg13_hv_pmos w=1u   l=4u      ; weak load, ratioed
 
+* Without vddl both pull-downs are off. XMU1 then lifts xb and XMU2 clears x,
+* so the switch opens and the bias stays off. XCU makes xb follow a fast vdda
+* ramp, before XMU1 has any current. XMU1 draws 0.3 uA while the driver is high.
+XMU1  xb   vss  vdda  vdda  sg13_hv_pmos w=0.3u l=100u    ; always on, 1/500 of XML1 at sf
+XMU2  x    xb   vss   vss   sg13_hv_nmos w=0.5u l=1u      ; off once xb falls, before x rises
+XCU   xb   vdda             cap_cmim     w=5u   l=5u      ; about 40 fF, xb rides the ramp
+
 * ------------------------------------------------------------------------------
 * Buffers
 * ------------------------------------------------------------------------------
@@ -37,8 +44,9 @@ XMB4  xp   xn   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
 * ------------------------------------------------------------------------------
 
 * Only the rising edge of xd is used, so the closing edge alone is delayed.
+* XCD returns to vdda, so rc starts at vdda and xd low (open) while vdda ramps.
 XRD   xn   rc   vss         rppd         w=0.5u l=88u     ; 45 kohm, RC 17 ns
-XCD   rc   vss              cap_cmim     w=16u  l=16u     ; about 0.38 pF
+XCD   rc   vdda             cap_cmim     w=16u  l=16u     ; about 0.38 pF
 XMD1  xd   rc   vss   vss   sg13_hv_nmos w=1u   l=1u      ; long, limits crowbar on slow edge
 XMD2  xd   rc   vdda  vdda  sg13_hv_pmos w=2u   l=1u
 
