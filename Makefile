@@ -7,7 +7,7 @@ CONFIG   := signoff/vitora.toml
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ      := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq check typical signoff test slice clean
+.PHONY: all setup seq check typical signoff test slice crossings clean
 
 all: seq
 
@@ -52,6 +52,11 @@ signoff: setup seq
 test: check seq
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Once outside CI: the short benches at every corner crossing, tables in
+# build/crossings
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

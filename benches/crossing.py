@@ -10,6 +10,8 @@ run folder. The deck's own figures are printed unchanged.
 
 import argparse
 import os
+import shlex
+import subprocess
 import sys
 import tomllib
 
@@ -52,6 +54,7 @@ def main(argv=None):
     parser.add_argument("--vddl", type=float, required=True)
     parser.add_argument("--passives", default="typ", choices=["typ", "wcs", "bcs"])
     parser.add_argument("--options", help="simulator options, by default those of the sign-off configuration")
+    parser.add_argument("--post", help="command run after the deck on its output, as a bench's post")
     args = parser.parse_args(argv)
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -71,6 +74,16 @@ def main(argv=None):
     figures = [line for line in stdout.splitlines()
                if "=" in line and line.split("=")[0].strip().isidentifier()
                and not line.lstrip().startswith(("*", "."))]
+
+    if args.post:
+        environment = dict(os.environ, SIGNOFF_DIR=folder)
+        result = subprocess.run(shlex.split(args.post), cwd=root, env=environment,
+                                capture_output=True, text=True)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            print(f"crossing: {args.post} exited with {result.returncode}", file=sys.stderr)
+            return 1
+        figures += result.stdout.splitlines()
     print("\n".join(figures))
     return 0
 
