@@ -10,7 +10,10 @@ run folder. The deck's own figures are printed unchanged.
 
 import argparse
 import os
+import shlex
+import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -18,6 +21,13 @@ import ngspice  # noqa: E402
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CONFIG = "signoff/vitora.toml"
+
+
+def spice_options(root):
+    """The simulator options of the sign-off configuration."""
+    with open(os.path.join(root, CONFIG), "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
 
 
 def header(process, temp, vdd, vddl, passives, options):
@@ -43,17 +53,19 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--vddl", type=float, required=True)
     parser.add_argument("--passives", default="typ", choices=["typ", "wcs", "bcs"])
-    parser.add_argument("--options", default="reltol=1e-4 method=gear")
+    parser.add_argument("--options", help="simulator options, by default those of the sign-off configuration")
+    parser.add_argument("--post", help="command run after the deck on its output, as a bench's post")
     args = parser.parse_args(argv)
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    options = args.options if args.options is not None else spice_options(root)
     folder = os.environ["SIGNOFF_DIR"]
     ngspice.write_spiceinit(folder, root)
 
     with open(os.path.join(root, args.deck)) as handle:
         body = handle.read().splitlines()[1:]
     title = f"* {args.deck} at {args.process}, {args.temp} C, {args.vdd} V, vddl {args.vddl} V"
-    deck = [title, header(args.process, args.temp, args.vdd, args.vddl, args.passives, args.options)]
+    deck = [title, header(args.process, args.temp, args.vdd, args.vddl, args.passives, options)]
     try:
         stdout, _ = ngspice.run(folder, "crossing", "\n".join(deck + body) + "\n")
     except measure.MeasureError as error:
@@ -62,6 +74,16 @@ def main(argv=None):
     figures = [line for line in stdout.splitlines()
                if "=" in line and line.split("=")[0].strip().isidentifier()
                and not line.lstrip().startswith(("*", "."))]
+
+    if args.post:
+        environment = dict(os.environ, SIGNOFF_DIR=folder)
+        result = subprocess.run(shlex.split(args.post), cwd=root, env=environment,
+                                capture_output=True, text=True)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            print(f"crossing: {args.post} exited with {result.returncode}", file=sys.stderr)
+            return 1
+        figures += result.stdout.splitlines()
     print("\n".join(figures))
     return 0
 
