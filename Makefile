@@ -8,7 +8,7 @@ CONFIG     := signoff/vitora.toml
 KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ        := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq gds check typical signoff test slice crossings clean
+.PHONY: all setup seq gds check typical signoff test crossings clean
 
 all: seq
 
