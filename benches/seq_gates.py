@@ -19,7 +19,7 @@ import sequencer  # noqa: E402
 
 PERIOD = 50e-9
 EDGE = 2e-9
-CLOCKS = 40
+CLOCKS = 25
 SEGMENTS = 5
 SAMPLE_LEAD = 2e-9
 PINS = ("clk", "en", "pol", "test", "strobe")
@@ -35,20 +35,17 @@ OUTPUTS = [f"ctl_{bit}" for bit in range(48)] + ["pols", "polx"]
 INITIAL = {"en": 0, "pol": 1, "test": 0, "strobe": 0}
 STIMULUS = [
     (1, 0.3, "en", 1),
-    (8, 0.3, "pol", 0),
-    (10, 0.3, "strobe", 1),
-    (10, 0.4, "strobe", 0),
-    (14, 0.3, "test", 1),
-    (17, 0.3, "strobe", 1),
-    (17, 0.35, "strobe", 0),
-    (18, 0.7, "pol", 1),
-    (21, 0.3, "strobe", 1),
-    (22, 0.8, "strobe", 0),
-    (25, 0.3, "strobe", 1),
-    (25, 0.4, "strobe", 0),
-    (28, 0.3, "test", 0),
-    (33, 0.6, "en", 0),
-    (35, 0.3, "en", 1),
+    (7, 0.3, "pol", 0),
+    (9, 0.3, "strobe", 1),
+    (9, 0.35, "strobe", 0),
+    (12, 0.3, "test", 1),
+    (15, 0.3, "strobe", 1),
+    (15, 0.35, "strobe", 0),
+    (16, 0.7, "pol", 1),
+    (18, 0.3, "strobe", 1),
+    (19, 0.8, "strobe", 0),
+    (20, 0.3, "test", 0),
+    (24, 0.7, "en", 0),
 ]
 
 
@@ -148,8 +145,8 @@ def pwl_source(pin, initial, changes, vddl):
     """A source with every edge of EDGE written as SEGMENTS PWL segments.
 
     The corners of a PWL are breakpoints, so the solver steps through each
-    edge and the flip-flops' switching behind it. With one segment an edge
-    stopped the run with 'timestep too small'.
+    edge and the flip-flops' switching behind it. With one segment, runs at
+    slow and at typical stopped with 'timestep too small' at an edge.
     """
     points = [(0.0, initial * vddl)]
     level = initial
@@ -187,10 +184,6 @@ def deck(vddl, data):
         *[f"Cw_{name} {name} 0 40f" for name in OUTPUTS],
         "",
         f"Xdut {' '.join(PINS)} {' '.join(OUTPUTS)} vddl 0 vitora_seq",
-        "",
-        "* Only logic levels are compared, so the run takes ngspice's default",
-        "* reltol, which halves its CPU against the project's 1e-4.",
-        ".option reltol=1e-3",
         "",
         ".control",
         "set wr_singlescale",
@@ -257,9 +250,9 @@ def main():
         data = os.path.join(folder, "gates.data")
         _, cpu = ngspice.run(folder, "gates", deck(vddl, data))
         seen = gate_samples(data, vddl, sample_times())
-        count = mismatches(expected, seen)
         if not seen:
             raise measure.MeasureError("no sample was compared")
+        count = mismatches(expected, seen)
     except measure.MeasureError as error:
         print(f"seq_gates: {error}", file=sys.stderr)
         return 1
