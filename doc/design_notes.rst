@@ -122,6 +122,31 @@ reads its levels the same way. On the same held waveform the window gave a
 mean error of -0.00352 % and the point -0.00259 %, against -0.00228 % from
 the first cut's 16 us states.
 
+1.10 Gate netlist at transistor level
+-------------------------------------
+
+The seq_gates bench runs the synthesised sequencer in ngspice from reset at
+a 20 MHz clock and compares all 50 outputs with the RTL, sampled 2 ns before
+each rising edge. At reltol 1e-3, or with trtol raised to 20 or 50, the fast
+run stopped with 'timestep too small' about 1 ns into a clock ramp, at an
+input buffer. With one PWL segment per 2 ns edge the slow run stopped the
+same way, and 0.5 ns edges stopped at typical. The bench therefore keeps the
+project's reltol of 1e-4 and writes each edge as five segments. Device
+evaluation sets the cost, about 15 s of CPU per clock at typical and fast and
+33 s at slow, so the stimulus is 25 clocks long and each clock exercises
+something (release with pol high, a pol change at a rotation boundary, a
+strobe with test low, a 2.5 ns and a 1.5-clock strobe in test mode, a pol
+change in test mode, and en dropped mid-period). All 1250 compared bits
+matched at the three corners (commit 56ebf12), in 387, 837 and 285 s of
+CPU. With the buffer of one output replaced by an inverter in a scratch
+copy, the bench counted 25 mismatches.
+
+The gate netlist's module has the RTL's name, so the Icarus bench that runs
+both side by side on the kit's Verilog models compiles a renamed copy of the
+netlist. Icarus does not support the kit models' edge-sensitive specify
+paths and simulates them with zero delay, so that bench compares function,
+not timing.
+
 2 Op-amp
 ========
 
