@@ -178,6 +178,11 @@ meas tran a_pull find @n.xca.xbias.xms3.nsg13_hv_pmos[ids] at=80u
 meas tran a_drive find @n.xca.xbias.xms5.nsg13_hv_nmos[ids] at=80u
 meas tran b_pull find @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] at=80u
 meas tran b_drive find @n.xcb.xbias.xms5.nsg13_hv_nmos[ids] at=80u
+* A bias that never starts leaves the turn-on times at -1, so a failed start
+* still gives the settling figures.
+let a_on  = -1
+let b_on  = -1
+let c_off = -1
 meas tran a_on when @n.xca.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
 meas tran b_on when @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
 meas tran b_en when v(xcb.en)=$vhalf_s rise=last
@@ -225,9 +230,6 @@ let istart_a = abs(a_pull) + abs(a_drive)
 let istart_b = abs(b_pull) + abs(b_drive)
 let istart_end_ua = 1e6*max(istart_a, istart_b)
 let istart_ratio_pct = 100*max(istart_a, istart_b)/iref
-let t_on_a_us = 1e6*a_on
-let t_on_b_ns = 1e9*(b_on - b_en)
-let t_off_ns = 1e9*(c_off - c_en)
 let ioff_ua = 1e6*c_ib
 let idd_off_ua = -1e6*c_idd
 echo "settle_a_pct = $&settle_a_pct"
@@ -235,9 +237,24 @@ echo "settle_b_pct = $&settle_b_pct"
 echo "settle_err_pct = $&settle_err_pct"
 echo "istart_end_ua = $&istart_end_ua"
 echo "istart_ratio_pct = $&istart_ratio_pct"
-echo "t_on_a_us = $&t_on_a_us"
-echo "t_on_b_ns = $&t_on_b_ns"
-echo "t_off_ns = $&t_off_ns"
+if a_on gt 0
+  let t_on_a_us = 1e6*a_on
+  echo "t_on_a_us = $&t_on_a_us"
+else
+  echo "case a: the bias never reached half its current"
+end
+if b_on gt 0
+  let t_on_b_ns = 1e9*(b_on - b_en)
+  echo "t_on_b_ns = $&t_on_b_ns"
+else
+  echo "case b: the bias never reached half its current"
+end
+if c_off gt 0
+  let t_off_ns = 1e9*(c_off - c_en)
+  echo "t_off_ns = $&t_off_ns"
+else
+  echo "case c: the bias current never fell below 1 %"
+end
 echo "ioff_ua = $&ioff_ua"
 echo "idd_off_ua = $&idd_off_ua"
 
