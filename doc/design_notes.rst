@@ -253,15 +253,88 @@ At fast the off-resistance read 17 Mohm, because junction leakage to the
 bodies was counted as switch current. The polmux bench now subtracts a
 baseline run and reads 81 Gohm.
 
-4.4 Switch drivers during the supply ramp (open)
-------------------------------------------------
+4.4 Switch drivers without vddl
+-------------------------------
 
 In the start-up bench at slow, a driver with its input low let g follow
 vdda up to about 1.5 V during the first 5 us of the ramp, until vddl reached
-about 0.54 V. Until vddl is up, every latch of the 51 drivers is in an
-unknown state, so ring switches may close together for a few microseconds
-at power-up. The bias is off in that window and no row is affected, but the
-power-up order (vddl with or before vdda) must go into the datasheet.
+about 0.54 V. With vddl held at 0 every latch settled with its switch closed,
+so the bias ran with en low and F1 and F2 fought on every node. Both latch
+pull-downs are off without vddl, and nothing set the latch. Fix: an always-on
+long PMOS (XMU1, 0.3/100 um, 0.3 uA while the driver is high) lifts xb, and
+a weak NMOS gated by xb (XMU2) clears x, so the switch opens and the bias
+stays off. A 40 fF capacitor from xb to vdda makes xb follow a fast vdda ramp
+before XMU1 carries any current, and the closing-delay capacitor now returns
+to vdda, so the delay node starts high and the switch open. The start-up
+bench has cases with vddl held at 0 and with vddl late. No switch closed and
+the bias stayed under 0.005 % of its running current at the three corners
+(signoff sim startup, commit e32b791), and the switch bench and its
+sf crossing still flip with 17.8 to 23.7 ns of dead time.
+
+4.5 Drawn ring
+--------------
+
+The first star pad joined the unit heads on Metal2 and the switch lines on
+Metal3 through one Via2 array, so the force current crossed the array that
+the sense taps sat behind, which is the case of finding R11 (about +0.006 %
+in every state). R0's long link also had about 10 ohm more than the other
+heads. Extracted with resistance, that ring read a ring_ratio of -0.0395 %
+at typical against the limit of 0.05 %. Fix: all eight wires of a node meet
+on one Metal3 pad, every head has the same four Via1 and four Via2, and R0
+reaches N0 over a 6 um Metal3 link. R0's Metal4 link was first drawn beside
+the N0 pad's Via3 array, which LVS found as an open net, and now covers it.
+
+The layout fault was first planned as one unit drawn 1 % long. signoff's LVS
+compares rppd lengths within 1 %, and a 78.38 um unit (1.005 %) failed LVS
+as "XR3 is rppd W=1 L=77.6 in the schematic and W=1 L=78.38 in the layout".
+The planted slip is therefore 78.3 um (0.9 %), which passes DRC and LVS and
+moves ring_ratio to -0.76 %.
+
+4.6 Ring extracted with resistance
+----------------------------------
+
+The ring was extracted once outside CI with parasitics = "rc", from a scratch
+copy of its configuration (commit 086d42b). ring_ratio on that netlist and
+the resistance from each contact to its star pad are given below. The
+capacitance-only extraction that CI uses reads 3.8e-7 % at typical, 7.3e-8 %
+at slow and 0.00138 % at fast, the last from leakage at 150 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ring_ratio, RC extraction
+     - Other states
+   * - typical
+     - -0.00178 % (state 5)
+     - +0.00051 to +0.00089 %
+   * - slow
+     - -0.00163 % (state 5)
+     - +0.00047 to +0.00082 %
+
+The resistances are the same at every node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contact
+     - To its star pad
+   * - sp switch, nmos / pmos
+     - 22.63 / 22.56 ohm
+   * - sn switch, nmos / pmos
+     - 23.29 / 23.22 ohm
+   * - s1 switch, nmos / pmos
+     - 21.83 / 21.75 ohm
+   * - s2 switch, nmos / pmos
+     - 21.65 / 21.58 ohm
+   * - each unit head
+     - 10.27 ohm
+   * - R0's end at N0, over its Metal3 link
+     - 10.80 ohm
+
+About 11.9 ohm of each switch figure is Magic's source and drain terminal
+resistance. The sense lines carry no DC current, so none of it enters the
+gain, and no sense contact shares a wire with the p current.
 
 5 Runs the review asks for
 ==========================
