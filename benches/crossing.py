@@ -30,18 +30,23 @@ def spice_options(root):
         return tomllib.load(handle)["spice"]["options"]
 
 
-def header(process, temp, vdd, vddl, passives, options):
+def corner(process, temp, vdd, vddl, passives, options):
+    """Model, option and parameter lines of one corner."""
     models = os.path.join(os.environ["PDK_ROOT"], MODELS)
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerMOShv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{passives}",
-             f".lib {models}/cornerCAP.lib cap_{passives}",
-             f".option seed=1 {options}",
-             f".temp {temp}",
-             f".param vdd={vdd}",
-             f".param vddl={vddl}",
-             f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return [f".lib {models}/cornerMOSlv.lib mos_{process}",
+            f".lib {models}/cornerMOShv.lib mos_{process}",
+            f".lib {models}/cornerRES.lib res_{passives}",
+            f".lib {models}/cornerCAP.lib cap_{passives}",
+            f".option seed=1 {options}",
+            f".temp {temp}",
+            f".param vdd={vdd}",
+            f".param vddl={vddl}"]
+
+
+def header(process, temp, vdd, vddl, passives, options):
+    lines = corner(process, temp, vdd, vddl, passives, options)
+    lines += [f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
+              f".include {os.environ['SIGNOFF_NETLIST']}"]
     return "\n".join(lines)
 
 

@@ -196,9 +196,11 @@ def report(held_values, data, vddl, polarity, extracted=False):
     late = rotating(data, vddl, 1)
     gain = result["gain"]
     error = measure.error_pct(gain, expected)
-    lines = held.report(held_values, expected)
-    lines += [f"held_vs_rot_pct = {measure.error_pct(held.mean(held_values), gain):.5f}",
-              f"rotating_gain = {gain:.7f}",
+    lines = []
+    if held_values is not None:
+        lines += held.report(held_values, expected)
+        lines.append(f"held_vs_rot_pct = {measure.error_pct(held.mean(held_values), gain):.5f}")
+    lines += [f"rotating_gain = {gain:.7f}",
               f"late_window_diff_pct = {measure.error_pct(late['gain'], gain):.5f}",
               f"gain_err_pct = {error:.5f}"]
     if extracted:
@@ -221,6 +223,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--slice", type=float, default=0,
                         help="only time a transient of this many seconds")
+    parser.add_argument("--rotating", action="store_true",
+                        help="only the rotating transient, without the held states")
     args = parser.parse_args(argv)
 
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -237,8 +241,10 @@ def main(argv=None):
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        _, held_cpu = ngspice.run(folder, "held", held_deck(root, polarity))
-        held_values = held.held_gains(os.path.join(folder, "held.data"))
+        held_values, held_cpu = None, 0.0
+        if not args.rotating:
+            _, held_cpu = ngspice.run(folder, "held", held_deck(root, polarity))
+            held_values = held.held_gains(os.path.join(folder, "held.data"))
 
         # The run goes one period past the second window, so that the gain
         # can be taken again with that window one period further from the

@@ -2,9 +2,10 @@
 # ==============================================================================
 # typical.py   Gain bench at the typical corner, both polarities
 # ==============================================================================
-"""Run benches/gain.py at the typical corner for both polarities side by side.
+"""Rotating gain at the typical corner for both polarities, side by side.
 
-The schematic blocks are simulated, with the sequencer co-simulated.
+Runs the rotating transient of benches/gain.py on the schematic blocks, with
+the sequencer co-simulated.
 """
 
 import os
@@ -13,25 +14,17 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import crossing  # noqa: E402
 import measure  # noqa: E402
 
 BLOCKS = ["vitora_bias", "vitora_opamp", "vitora_swdrv", "vitora_ring", "vitora_polmux"]
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 VDD = 3.3
 VDDL = 1.2
 TEMP = 27
 
 
 def header(folder):
-    models = os.path.join(os.environ["PDK_ROOT"], MODELS)
-    lines = [f".lib {models}/cornerMOSlv.lib mos_tt",
-             f".lib {models}/cornerMOShv.lib mos_tt",
-             f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ",
-             ".option seed=1 reltol=1e-4 method=gear",
-             f".temp {TEMP}",
-             f".param vdd={VDD}",
-             f".param vddl={VDDL}"]
+    lines = crossing.corner("tt", TEMP, VDD, VDDL, "typ", crossing.spice_options(ROOT))
     path = os.path.join(folder, "header.spice")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -58,7 +51,8 @@ def main():
                    SIGNOFF_VDD=str(VDD), SIGNOFF_VDDL=str(VDDL), SIGNOFF_TEMP=str(TEMP),
                    SIGNOFF_POLARITY=str(polarity))
         log = open(os.path.join(folder, "gain.log"), "w")
-        runs[polarity] = (subprocess.Popen([sys.executable, os.path.join(ROOT, "benches", "gain.py")],
+        runs[polarity] = (subprocess.Popen([sys.executable, os.path.join(ROOT, "benches", "gain.py"),
+                                            "--rotating"],
                                            cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT),
                           log)
 

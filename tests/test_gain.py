@@ -171,3 +171,11 @@ def test_extracted_ring_is_read_from_the_netlist(tmp_path):
     assert gain.ring_extracted(str(extracted))
     with pytest.raises(measure.MeasureError):
         gain.ring_extracted(str(tmp_path / "none.spice"))
+
+
+def test_rotating_only_prints_no_held_figures(tmp_path):
+    path = tmp_path / "rotating.data"
+    _write_rotating(path, 0)
+    figures = _figures(gain.report(None, str(path), VDDL, 0))
+    assert "held_vs_rot_pct" not in figures and "held_mean_gain" not in figures
+    assert figures["rotating_gain"] == pytest.approx(7, rel=2e-5)
