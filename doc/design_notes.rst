@@ -373,32 +373,58 @@ the tolerances is within the 0.005 % that the gain budget gives the
 simulator. The reltol 1e-5 run took 3567 s of CPU for the rotating
 transient, against 1669 s.
 
+5.4 CPU of the whole run
+------------------------
+
+The plan's run-time section asks for at most 180 CPU-minutes for the whole
+of make test and at most 15 for any one bench run. Neither is met. The
+measured figures are in the README. The savings below were taken in order,
+each measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Measured effect
+   * - KLU and the co-simulated sequencer in the gain transient
+     - The same 160 us slice at typical took 625 s before and 251 s after,
+       run side by side (0.40)
+   * - The clock with plain 2 ns edges, since the gate netlist no longer
+       runs in the gain transient
+     - 251 s to 218 s on that slice (0.35 of the first cut in all)
+   * - A shorter held transient, state 0 closed from time zero
+     - 102 us instead of 141 us, about 190 s of CPU for each held run
+   * - Linearity as one transient
+     - 230 to 250 s for each corner, where the operating points did not
+       finish in 30 minutes
+   * - The loop bench from 100 kHz, every mode from two sweeps by
+       superposition
+     - 555 s to 306 s at slow, the same figures
+   * - trtol raised to 15 and to 30
+     - The slice stopped with 'timestep too small' at the bridge
+   * - chgtol raised to 1e-13
+     - 22 % less CPU on the slice, but two held runs stopped with
+       'timestep too small' at 0.15 and 2.4 us
+   * - 20 ns edges on the held state lines, and bypass
+     - No saving (195 s and 183 s against 185 s)
+
+The cost is set by the number of time points at each state change, about
+230 to 250 in the first 30 ns while twelve switch drivers flip, at 70 to 85
+ms of CPU for each point with about 1,400 PSP devices. A rotating transient
+has 38 state changes, so it takes 1,100 to 1,250 s at typical and slow with
+the extracted ring, against the plan's 620 s, which was scaled from slices of
+the schematic. Each gain run adds about 190 s for its held states, so the
+gain bench alone needs about 130 CPU-minutes for its six runs. The held
+bench needs about 65 for its 20 samples and seq_gates about 25 for its
+three corners. The run-time budget therefore stays open in the pending
+list (cpu_budget). CI still finishes on this machine's eight cores within
+its 120 minutes, but would not on two cores.
+
 6 Open
 ======
 
-6.1 Slow gain transient stops in the power-up ramp
---------------------------------------------------
+No transistor row of the specification is open. The model, the self-checking
+sequencer bench, the sequencer's OpenROAD flow and the datasheet are not
+built yet, and the run-time budget of 5.4 is not met. Each is in the pending
+list.
 
-In the whole CI run of commit 1dacfef both slow gain transients stopped 0.18
-us into the supply ramp with 'timestep too small', the trouble reported on a
-bridge node, although the same bench had run through at slow before the
-bridge had its cable capacitance (gain error 0.00518 %) and the slow slice
-ran through after it. The stop depends on the step sequence, not on the
-bridge: ideal bridge resistors and capacitors stopped too. Starting with vddl
-at its full value from an operating point and ramping only vdda got through
-gmin stepping, but the ramp then advanced by less than 0.1 us in five
-minutes, so it was not adopted. The slow gain rows stay in the pending list
-until the power-up of the gain transient is made robust.
-
-6.2 Linearity sweep at slow and fast
-------------------------------------
-
-The linearity deck solves 88 operating points, each after a reset. At
-typical they took 16 minutes of CPU and gave 0.00012 %. At slow each point
-took about two minutes, and at fast gmin stepping failed and the points fell
-back to transient operating points, so after 29 minutes only 15 and 8 of the
-88 were done (second whole CI run, stopped). Both runs stop at the bench
-time-out and the row stays pending. The held bench's way, one transient with
-the state lines stepped and the inputs changed by the excitation at constant
-common mode, would need about 440 us of simulated time and is the planned
-fix.

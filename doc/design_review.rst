@@ -57,8 +57,10 @@ test or run that covers it.
      - After release the state holds at 0 while the synchronisers fill, then
        the polarity is loaded and rotation starts.
      - gain bench prints the sign of each rotation's average, own row
-       rotation_sign at both polarities. The sequencer bench case with pol
-       high before release is pending.
+       rotation_sign at both polarities. seq_gates releases en with pol high
+       and sees polx high for the whole first rotation at transistor level,
+       at every corner, as the RTL does. The self-checking bench around the
+       model is pending.
    * - R5
      - A one-hot ring register never leaves an illegal state; two adjacent
        lines short outp to outn.
@@ -82,8 +84,9 @@ test or run that covers it.
      - medium
      - Each strobe toggles a flip-flop clocked by the strobe, and the toggle
        is synchronised.
-     - Implemented in the sequencer RTL. The Icarus bench with 1000 short
-       strobes is pending.
+     - seq_gates steps once on a 2.5 ns and on a 1.5-clock strobe, and not
+       on a strobe with test low, at transistor level at every corner. The
+       Icarus bench with 1000 strobes at random phase is pending.
    * - R8
      - The level shifter was sized at the wrong corner and had no bench.
      - medium
@@ -108,7 +111,9 @@ test or run that covers it.
      - Sense taps on the unit heads pick up the p current.
      - medium
      - Star point at each node in the layout.
-     - Not built yet: the ring layout is pending.
+     - ring_ratio on the drawn ring (capacitance extraction in CI, and once
+       with resistance, recorded in the design notes), then gain_extracted
+       at slow.
    * - R12
      - At reltol 1e-3 a 1.25 V node converges to 1.25 mV.
      - medium
@@ -152,3 +157,129 @@ They are entered below in the same form.
      - medium
      - The loop bench runs at -50, 0 and +50 mV and takes the worst.
      - loop bench, row phase_margin.
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed as at a design review, on the circuits and
+benches and on the logic, the measurement code and its tests. The table
+gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - With vdda up and vddl absent every switch-driver latch settled with
+       its switch closed, so the bias ran with en low and F1 and F2 fought
+       on every node.
+     - high
+     - An always-on long PMOS lifts one latch node and a weak NMOS clears
+       the other, so without vddl the switch opens and the bias stays off.
+       The delay capacitor returns to vdda, so the delay node starts high.
+     - startup bench cases with vddl held at 0 and with vddl late, own rows
+       startup_unpowered_bias (under 1 % of the running bias) and
+       startup_unpowered_closed (no switch closed).
+   * - RV2
+     - The held bench opened all 48 switches for its first 12 us, so the
+       op-amps railed and state 0 closed onto them. One mismatch sample
+       stopped there.
+     - medium
+     - State 0 is closed from time zero, as after reset, and held for 6 us
+       longer than the other states while the bias starts.
+     - held bench, all 20 mismatch samples (row held_sigma).
+   * - RV3
+     - The switch bench judged the 30 ns upper limit of the dead time on
+       the shortest of its three dead times.
+     - medium
+     - The bench prints dead_min_ns and dead_max_ns. The first is held to
+       10 ns and the second to 30 ns.
+     - own rows switch_dead_time_min, switch_dead_time_max and their sf
+       twins.
+   * - RV4
+     - The gain measurement had no test, so a zero gap before the second
+       window together with a swapped expected sign passed every test.
+     - medium
+     - tests/test_gain.py feeds the gain measurement a synthetic rotating
+       waveform with known state gains, a settling lag, a reversal tail and
+       the sequencer's release delay, at both polarities.
+     - pytest. Each of the two mutations alone fails four tests.
+   * - RV5
+     - The rule that exactly one state line is high had no test.
+     - medium
+     - Cases with two adjacent lines high and with no line high.
+     - pytest (tests/test_measure.py).
+   * - RV6
+     - The nonlinearity's worst deviation was tested only with an odd bow.
+     - low
+     - y = 7x + a x^2 with a = +0.5 and -0.5, each 0.1071 %, on the
+       formula and on a synthetic linearity transient.
+     - pytest (tests/test_measure.py).
+   * - RV7
+     - A nan in a data file printed nan and exited 0.
+     - low
+     - read_wrdata rejects values that are not finite.
+     - pytest, cases nan, inf and -inf.
+   * - RV8
+     - The held deck's timing and the simulator options were each kept in
+       two places.
+     - low
+     - The held and linearity posts read their timing from the deck's
+       .param lines. benches/crossing.py and scripts/typical.py take the
+       simulator options from the sign-off configuration.
+     - pytest (timing read from the decks).
+
+4 Review of the plan's changes
+==============================
+
+After the first cut the plan changed (co-simulated sequencer, defined
+driver state without vddl, held and linearity transients, KLU, the CPU
+budget, the drawn ring's own row). The findings on those changes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The gain_extracted row named a bench that the plan had dropped, so
+       it could never be met.
+     - high
+     - The row takes gain.extracted_err_pct, which the gain bench prints
+       only when its netlist says that vitora_ring was extracted by Magic.
+     - gain bench at slow on the drawn ring (row gain_extracted), and a
+       unit test with both kinds of netlist.
+   * - P2
+     - The CPU budget did not close on the measured rates.
+     - high
+     - KLU in every transient, the co-simulated sequencer, a shorter held
+       transient, linearity as one transient, the clock without its
+       ten-segment edges, and a narrower loop sweep.
+     - The CPU of one whole make test is in the README. It is over the
+       budget, and the run-time budget stays in the pending list with the
+       measured figures (design notes, CPU of the whole run).
+   * - P3
+     - An extraction with capacitance only cannot see a sense tap on a wire
+       that carries the p current.
+     - high
+     - CI extracts capacitance only. The ring was extracted once with
+       resistance too.
+     - Recorded in the design notes (ring_ratio on the RC extraction and
+       the resistance from each sense contact to its star point).
+   * - P4
+     - With en high while the supplies rise, two adjacent one-hot lines can
+       close F1 and F2 on one node until the first clock edge.
+     - medium
+     - en must be low while either supply rises and for one clock after.
+       This is in the pin table, and the start-up bench's en-high case
+       drives the bias alone.
+     - startup bench cases of RV1.
