@@ -63,22 +63,6 @@ def compile_sequencer(root, folder):
 
 
 # ------------------------------------------------------------------------------
-# Held states on vitora_core
-# ------------------------------------------------------------------------------
-
-
-def held_deck(root, polarity):
-    """The held bench's own deck, at the run's polarity."""
-    with open(os.path.join(root, "benches", "held.sp")) as handle:
-        lines = handle.read().splitlines()
-    if ".param polarity = 0" not in lines:
-        raise measure.MeasureError("held.sp has no polarity parameter")
-    lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
-             for line in lines[1:]]
-    return "\n".join(["* held-state gains of vitora_core", header()] + lines) + "\n"
-
-
-# ------------------------------------------------------------------------------
 # Rotating transient on vitora
 # ------------------------------------------------------------------------------
 
@@ -98,7 +82,7 @@ def clock_source(vddl):
             f"{PERIOD / 2 - 2e-9:.9g} {PERIOD:.9g})")
 
 
-def rotating_deck(polarity, vddl, stop, data):
+def rotating_deck(polarity, vddl, stop, data, option=""):
     _, _, reversal = windows()
     lines = [
         "* rotating gain of vitora",
@@ -109,6 +93,7 @@ def rotating_deck(polarity, vddl, stop, data):
         ".include spice/vitora_core.sp",
         ".include spice/vitora.sp",
         ".option klu",
+        option,
         "",
         "* supplies ramp from zero, so the run needs no operating point",
         "Vdda vdda 0 pwl(0 0 1u {vdd})",
@@ -241,18 +226,18 @@ def main(argv=None):
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 
-        held_values, held_cpu = None, 0.0
+        held_values, held_cpu, held_repeats = None, 0.0, 0
         if not args.rotating:
-            _, held_cpu = ngspice.run(folder, "held", held_deck(root, polarity))
-            held_values = held.held_gains(os.path.join(folder, "held.data"))
+            held_values, held_cpu, held_repeats = held.run(folder, polarity)
 
         # The run goes one period past the second window, so that the gain
         # can be taken again with that window one period further from the
         # reversal.
         _, second, _ = windows(1)
         data = os.path.join(folder, "rotating.data")
-        _, cpu = ngspice.run(folder, "rotating",
-                             rotating_deck(polarity, vddl, second[1] + 0.5e-6, data))
+        _, cpu, repeats = ngspice.run_transient(
+            folder, "rotating",
+            lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
         extracted = ring_extracted(os.environ["SIGNOFF_NETLIST"])
         lines = report(held_values, data, vddl, polarity, extracted)
     except measure.MeasureError as error:
@@ -261,6 +246,8 @@ def main(argv=None):
 
     print(f"ring: {'extracted by Magic' if extracted else 'schematic'}")
     print("\n".join(lines))
+    print(f"held_repeats = {held_repeats}")
+    print(f"rotating_repeats = {repeats}")
     print(f"held_cpu_s = {held_cpu:.0f}")
     print(f"rotating_cpu_s = {cpu:.0f}")
     return 0

@@ -2,13 +2,18 @@
 # ==============================================================================
 # held.py   Held-state gains from the held deck's waveforms
 # ==============================================================================
-"""Reads held.data from the held deck and prints the eight held-state gains."""
+"""Runs the held deck on vitora_core and prints the eight held-state gains.
+
+Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_POLARITY describe the run.
+"""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import ngspice  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "held.sp")
 
@@ -25,6 +30,27 @@ def deck_timing(path=DECK):
     except OSError as error:
         raise measure.MeasureError(f"cannot read {path}: {error}") from error
     return measure.deck_param(text, "tfirst"), measure.deck_param(text, "thold")
+
+
+def deck(polarity, option="", path=DECK):
+    """The held deck with the run's models, cells, polarity and an option line."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if ".param polarity = 0" not in lines:
+        raise measure.MeasureError(f"{path} has no polarity parameter")
+    lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
+             for line in lines[1:]]
+    head = ["* held-state gains of vitora_core",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            option]
+    return "\n".join(head + lines) + "\n"
+
+
+def run(folder, polarity):
+    """Run the held transient in folder; returns the gains, CPU seconds and repeats."""
+    _, cpu, repeats = ngspice.run_transient(folder, "held", lambda option: deck(polarity, option))
+    return held_gains(os.path.join(folder, "held.data")), cpu, repeats
 
 
 def held_gains(path, timing=None):
@@ -55,14 +81,26 @@ def report(gains, expected):
 
 
 def main(argv=None):
+    """Run the held deck, or with --post read the held.data a deck run left."""
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "held.data")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.environ["SIGNOFF_DIR"]
     try:
         polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
-        print("\n".join(report(held_gains(path), -7.0 if polarity else 7.0)))
+        expected = -7.0 if polarity else 7.0
+        if argv == ["--post"]:
+            print("\n".join(report(held_gains(os.path.join(folder, "held.data")), expected)))
+            return 0
+        if argv:
+            raise measure.MeasureError(f"unknown arguments {' '.join(argv)}")
+        ngspice.write_spiceinit(folder, root)
+        gains, cpu, repeats = run(folder, polarity)
+        print("\n".join(report(gains, expected)))
     except measure.MeasureError as error:
         print(f"held: {error}", file=sys.stderr)
         return 1
+    print(f"held_repeats = {repeats}")
+    print(f"held_cpu_s = {cpu:.0f}")
     return 0
 
 

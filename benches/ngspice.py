@@ -11,6 +11,16 @@ import measure
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# Option lines of a transient, tried in turn: the configuration's own
+# reltol first, then tighter ones
+RETRIES = ("", ".option reltol=5e-5", ".option reltol=2.5e-5")
+
+
+class TimestepError(measure.MeasureError):
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
 
 def write_spiceinit(folder, root):
     """One thread, the kit's compiled models, and the project on the sourcepath."""
@@ -33,12 +43,36 @@ def run(folder, name, deck):
     text = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(text)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     lowered = text.lower()
+    if "timestep too small" in lowered:
+        raise TimestepError(f"ngspice run {name} stopped with timestep too small, see {name}.log",
+                            cpu)
     failed = (result.returncode != 0
               or any(line.lstrip().startswith("error") for line in lowered.splitlines())
-              or "timestep too small" in lowered
               or "aborted" in lowered)
     if failed:
         raise measure.MeasureError(f"ngspice run {name} failed, see {name}.log")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return result.stdout, cpu
+
+
+def run_transient(folder, name, make_deck):
+    """Run a transient deck made by make_deck(option_line).
+
+    SG13G2's models stop a transient with 'timestep too small' at a few
+    start-up and switching events, and which event depends on the step
+    sequence. Such a run is repeated with a tighter reltol, which takes
+    smaller steps through the event, and the log of each stopped attempt is
+    kept. Returns the output, the CPU seconds of all attempts and the number
+    of repeats.
+    """
+    cpu = 0.0
+    for repeat, option in enumerate(RETRIES):
+        attempt = name if repeat == 0 else f"{name}_{repeat}"
+        try:
+            stdout, seconds = run(folder, attempt, make_deck(option))
+            return stdout, cpu + seconds, repeat
+        except TimestepError as stop:
+            cpu += stop.cpu
+    raise measure.MeasureError(f"ngspice run {name} stopped with timestep too small "
+                               f"at every tolerance tried")

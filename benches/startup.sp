@@ -114,6 +114,12 @@ XSWE  ctl_e vddl_e vdda_e 0 switch_set
 * Analysis
 * ------------------------------------------------------------------------------
 
+* Unpowered latch and inverter nodes have almost no conductance at -40 C, and
+* the slow run spent 15 minutes factoring the matrix. 1 Tohm from every node
+* ends that. It adds about 0.1 nA to idd_off_ua and changes the row figures
+* only in their last digits.
+.option rshunt=1e12
+
 .control
 
 * reference operating point

@@ -45,7 +45,7 @@ CROSSINGS = [
 
 # name, deck, post command
 BENCHES = [
-    ("held",    "benches/held.sp",    "python3 benches/held.py"),
+    ("held",    "benches/held.sp",    "python3 benches/held.py --post"),
     ("loop",    "benches/loop.sp",    None),
     ("startup", "benches/startup.sp", None),
     ("opamp",   "benches/opamp.sp",   None),
