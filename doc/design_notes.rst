@@ -147,6 +147,24 @@ netlist. Icarus does not support the kit models' edge-sensitive specify
 paths and simulates them with zero delay, so that bench compares function,
 not timing.
 
+1.11 Transients stopped at start-up and switching events
+--------------------------------------------------------
+
+With the switch driver of 4.4, runs stopped with 'timestep too small' at a
+few events, each time at another one. Held mismatch samples 13 and 18
+stopped about 0.2 us after en rose (trouble at bias_enb), the slow held run
+at polarity 1 stopped at the state change at 30 us (trouble at the delay
+node of the bias-enable driver), and with rshunt = 1e12 in every bench the
+typical gain transients stopped 0.24 us after en rose (trouble at the bench
+bridge) while those held runs went through. A step ceiling of 0.5 us and a
+transient Newton limit of 50 did not help, and the first-order gear method
+was far slower. The same run at reltol 5e-5 went through each of these
+events. The gain and held benches therefore repeat a transient that stopped
+this way at reltol 5e-5 and then 2.5e-5, keep the log of every attempt, and
+print the number of repeats (held_repeats, rotating_repeats). A tighter
+reltol only adds accuracy. rshunt stays in the start-up bench alone, where
+it ended a 15-minute matrix factorisation of unpowered nodes at slow.
+
 2 Op-amp
 ========
 
@@ -377,7 +395,9 @@ transient, against 1669 s.
 ------------------------
 
 The plan's run-time section asks for at most 180 CPU-minutes for the whole
-of make test and at most 15 for any one bench run. Neither is met. The
+of make test and at most 15 for any one bench run. Neither is met. The whole
+.ci/run of commit ec49e4a took 333 CPU-minutes and 65 minutes of wall time
+on eight cores, and one gain run took 23 to 28 CPU-minutes. The other
 measured figures are in the README. The savings below were taken in order,
 each measured.
 
@@ -414,11 +434,113 @@ ms of CPU for each point with about 1,400 PSP devices. A rotating transient
 has 38 state changes, so it takes 1,100 to 1,250 s at typical and slow with
 the extracted ring, against the plan's 620 s, which was scaled from slices of
 the schematic. Each gain run adds about 190 s for its held states, so the
-gain bench alone needs about 130 CPU-minutes for its six runs. The held
-bench needs about 65 for its 20 samples and seq_gates about 25 for its
+gain bench alone took 146 CPU-minutes for its six runs in that CI run. The
+held bench needs about 80 for its 20 samples and seq_gates about 25 for its
 three corners. The run-time budget therefore stays open in the pending
 list (cpu_budget). CI still finishes on this machine's eight cores within
 its 120 minutes, but would not on two cores.
+
+5.5 Corner crossings
+--------------------
+
+make crossings ran the short benches (opamp, switch, startup, polmux) and
+the loop and held benches once outside CI at the nine crossings of the plan,
+on the schematic (commit c50f2e2, 63 minutes of wall time and 121 minutes of
+CPU, two runs at a time). Where the plan gives no temperature, the sf and fs
+crossings at 3.6 V with 1.08 V run at -40 C, where the level shifter is
+hardest, and those at 3.0 V with 1.32 V at 150 C, where headroom is least
+and leakage highest. Every row that the crossings could judge was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - held
+     - loop
+     - startup
+     - opamp
+     - switch
+     - polmux
+   * - ss_hot
+     - ss, 150 C, 3.0 V, vddl 1.08 V, passives wcs
+     - mean_err_pct -0.00233
+     - pm_deg 71.26
+     - settle_err_pct 0.002241, unpowered_closed 0
+     - dc_gain_db 105.3, ugf_mhz 3.317, pm_follower_deg 88.96
+     - dead_min_ns 26.23, dead_max_ns 26.23
+     - ron_kohm 1.335
+   * - ff_cold
+     - ff, -40 C, 3.6 V, vddl 1.32 V, passives bcs
+     - stopped with timestep too small at 12.01 us
+     - pm_deg 67.36
+     - settle_err_pct 0.002539, unpowered_closed 0
+     - dc_gain_db 109.7, ugf_mhz 7.01, pm_follower_deg 88.88
+     - dead_min_ns 16.28, dead_max_ns 16.28
+     - ron_kohm 0.3651
+   * - ff_hot_3v0
+     - ff, 150 C, 3.0 V, vddl 1.32 V, passives bcs
+     - mean_err_pct -0.0035
+     - pm_deg 64.2
+     - settle_err_pct 0.002468, unpowered_closed 0
+     - dc_gain_db 99.78, ugf_mhz 3.879, pm_follower_deg 82.44
+     - dead_min_ns 18.74, dead_max_ns 18.75
+     - ron_kohm 0.938
+   * - sf_3v6
+     - sf, -40 C, 3.6 V, vddl 1.08 V, passives typ
+     - mean_err_pct -0.00156
+     - pm_deg 71.41
+     - settle_err_pct 0.002169, unpowered_closed 0
+     - dc_gain_db 112.3, ugf_mhz 6.84, pm_follower_deg 93.44
+     - dead_min_ns 19.32, dead_max_ns 19.33
+     - ron_kohm 0.4209
+   * - fs_3v6
+     - fs, -40 C, 3.6 V, vddl 1.08 V, passives typ
+     - stopped with timestep too small at 12.02 us
+     - pm_deg 72.21
+     - settle_err_pct 0.002098, unpowered_closed 0
+     - dc_gain_db 111.8, ugf_mhz 6.568, pm_follower_deg 93.84
+     - dead_min_ns 19.98, dead_max_ns 19.98
+     - ron_kohm 0.3996
+   * - sf_3v0
+     - sf, 150 C, 3.0 V, vddl 1.32 V, passives typ
+     - mean_err_pct -0.00259
+     - pm_deg 67.66
+     - settle_err_pct 0.002229, unpowered_closed 0
+     - dc_gain_db 102.7, ugf_mhz 3.62, pm_follower_deg 85.67
+     - dead_min_ns 21.77, dead_max_ns 21.78
+     - ron_kohm 1.128
+   * - fs_3v0
+     - fs, 150 C, 3.0 V, vddl 1.32 V, passives typ
+     - mean_err_pct -0.00231
+     - pm_deg 68.57
+     - settle_err_pct 0.002449, unpowered_closed 0
+     - dc_gain_db 103.9, ugf_mhz 3.526, pm_follower_deg 86.08
+     - dead_min_ns 22.51, dead_max_ns 22.52
+     - ron_kohm 1.091
+   * - ss_bcs
+     - ss, -40 C, 3.0 V, vddl 1.08 V, passives bcs
+     - mean_err_pct -0.00199
+     - pm_deg 65.75
+     - settle_err_pct 0.002553, unpowered_closed 0
+     - dc_gain_db 109.2, ugf_mhz 6.501, pm_follower_deg 87.61
+     - dead_min_ns 17.41, dead_max_ns 17.43
+     - ron_kohm 0.7838
+   * - ff_wcs
+     - ff, 150 C, 3.6 V, vddl 1.32 V, passives wcs
+     - mean_err_pct -0.00258
+     - pm_deg 74.24
+     - settle_err_pct 0.001746, unpowered_closed 0
+     - dc_gain_db 100.2, ugf_mhz 3.522, pm_follower_deg 91.07
+     - dead_min_ns 23.89, dead_max_ns 23.89
+     - ron_kohm 0.6929
+
+The two held runs that stopped used the held deck of the first cut, which
+opened every switch for its first 12 us and closed state 0 at 12 us onto
+railed outputs (finding RV2), and they stopped there with the first-cut
+driver too. The crossings were not run again with the held deck of this cut
+(state 0 closed from time zero) and its repeats at a tighter reltol, so
+those two cells stay unmeasured.
 
 6 Open
 ======

@@ -92,9 +92,9 @@ test or run that covers it.
      - medium
      - A switch bench drives one driver from a kit flip-flop and prints flip,
        delays and overlap, at the corners and at the sf crossing.
-     - switch bench, own rows switch_flip and switch_dead_time at the three
-       corners, and switch_sf_flip and switch_sf_dead_time at sf, -40 C,
-       3.6 V and 1.08 V (bench switch_sf).
+     - switch bench, own rows switch_flip, switch_dead_time_min and
+       switch_dead_time_max at the three corners, and their switch_sf twins
+       at sf, -40 C, 3.6 V and 1.08 V (bench switch_sf).
    * - R9
      - The gain runs were about 2.6 times heavier than planned.
      - high

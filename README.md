@@ -33,53 +33,61 @@ out of the gain.
 
 ## Results
 
-The table below gives the figures of the first complete cut at the three
-corners of the specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
--40 C, wcs passives) and fast (ff, 3.6 V, 150 C, bcs passives). All of them
-come from schematic netlists with estimated wire loads, none from an
-extracted layout or the model. They were printed by the whole `signoff run`
-of commit 1dacfef in a fresh clone, except the slow column of the gain bench,
-which that run could not measure (see below) and which comes from an
-earlier `signoff sim` of the gain bench at slow, before the bench bridge had
-its cable capacitance. Polarity 0 and 1 gave the same magnitudes with
-opposite signs.
+The table below gives the figures of this cut at the three corners of the
+specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
+passives) and fast (ff, 3.6 V, 150 C, bcs passives). Every bench that holds
+the ring (gain, held, linearity, loop) simulates it as extracted by Magic
+from its drawn layout, with the other blocks as schematics with estimated
+wire loads. No figure comes from the model. They were printed by the
+whole `.ci/run` of commit ec49e4a in a fresh clone. Polarity 0 and 1 gave
+the same magnitudes with opposite signs.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Rotating gain error | ±0.2 % | 0.00378 % | 0.00518 % | 0.00115 % | gain |
-| Mean held gain against rotating | ±0.03 % | -0.00575 % | -0.00739 % | -0.00435 % | gain |
-| Mean held gain error | | -0.00197 % | -0.00220 % | -0.00320 % | gain |
-| Supply current | ≤ 450 uA at typical | 306.9 uA | 229.0 uA | 484.2 uA | gain |
+| Rotating gain error | ±0.2 % | -0.00357 % | -0.00398 % | -0.00557 % | gain |
+| Rotating gain error with the extracted ring | ±0.2 % at slow | | -0.00398 % | | gain |
+| Mean held gain against rotating | ±0.03 % | 0.00098 % | 0.00164 to 0.00188 % | 0.00127 % | gain |
+| Mean held gain error | | -0.00260 % | -0.00234 % | -0.00431 % | gain |
+| Supply current | ≤ 450 uA at typical | 309.4 uA | 231.4 uA | 486.5 uA | gain |
 | Clock periods out of rotation | 0 | 0 | 0 | 0 | gain |
-| Sigma of the mean held gain, 19 of 20 samples | ≤ 0.03 % | 0.00044 % | | | held |
-| Sigma of one held-state gain, 19 of 20 samples | | 0.246 % | | | held |
-| Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00012 % | | | linearity |
-| Worst phase margin | ≥ 55 deg | 70.8 deg | 73.9 deg | 65.7 deg | loop |
-| Bias error 50 us after the ramp | ≤ 1 % | 0.0020 % | 0.0020 % | 0.0027 % | startup |
+| Sigma of the mean held gain, 20 samples | ≤ 0.03 % | 0.00038 % | | | held |
+| Sigma of one held-state gain, 20 samples | | 0.199 % | | | held |
+| Spread ratio, held state over mean | ≥ 10 (stretch) | 525 | | | held |
+| Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00043 % | 0.00029 % | 0.00055 % | linearity |
+| Worst phase margin | ≥ 55 deg | 77.2 deg | 79.9 deg | 72.5 deg | loop |
+| Bias error 50 us after the ramp | ≤ 1 % | 0.0019 % | 0.0020 % | 0.0027 % | startup |
 | Start-up branch current, of the bias | ≤ 1 % | 0.19 % | 0.04 % | 0.26 % | startup |
-| Switch dead time | 10 to 30 ns | 19.8 ns | 23.3 ns | 17.4 ns | switch |
+| Bias current without vddl, of the running bias | ≤ 1 % | 2.0e-5 % | 8.0e-8 % | 0.0048 % | startup |
+| Switches closed without vddl | 0 | 0 | 0 | 0 | startup |
+| Switch dead time, least and most | 10 to 30 ns | 20.13, 20.14 ns | 23.66, 23.68 ns | 17.77, 17.78 ns | switch |
+| Dead time at sf, -40 C, 3.6 V, vddl 1.08 V | 10 to 30 ns | 19.32, 19.33 ns | | | switch_sf |
+| Gate netlist outputs unlike the RTL | 0 | 0 | 0 | 0 | seq_gates |
+| Worst held-state ratio of the drawn ring | ±0.05 % | 3.8e-7 % | 7.3e-8 % | 0.0014 % | ring |
 
-In that run both slow gain transients stopped with 'timestep too small'
-0.18 us into the power-up ramp, one of the 20 mismatch samples of the held
-bench stopped the same way, and the linearity decks at slow and fast ran
-past the 30 minutes then allowed. These rows are listed in signoff/pending
-with their best figures, together with every row and part not built yet.
-That list is printed at the end of every test run.
+The drawn ring passes the kit's DRC and matches its schematic in LVS. The
+figures of the model, the sequencer bench around it and the sequencer's
+OpenROAD flow do not exist yet. These and the run-time budget are listed in
+signoff/pending, which every test run prints at its end.
+
+The ring and its 48 switches are drawn by layout/vitora_ring.py with the
+kit's PCells (doc/vitora_ring_layout.png).
 
 ## Use
 
 The project needs these tools on the PATH: ngspice, Yosys with read_slang,
-Python 3 with pytest, and `signoff`, the sign-off command of this workplace.
+Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command of
+this workplace. PYTHON_EXE must name a Python with KLayout's module, and
 PDK_ROOT must hold ihp-sg13g2. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that every failure is on the
-pending list.
+`signoff run` is signed off, and SIGNOFF OPEN means that every failure is on
+the pending list.
 
-Two commands do all the set-up on a fresh machine:
+The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the sequencer's gate netlist and runs the gain bench at the typical corner, printing the rotating gain |
-| `make test` | runs the unit tests, builds everything from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make typical` | runs the rotating gain transient at the typical corner for both polarities side by side, on the schematic with the sequencer co-simulated, and ends with one line that gives both gains (in a fresh clone of ec49e4a: "typical, schematic: rotating gain +7.00004 at polarity 0, -7.00004 at polarity 1", exit 0, 2,722 s of CPU for the two runs, which run in about 23 minutes side by side on an idle machine) |
+| `make test` | runs the unit tests, builds the sequencer's gate netlist and the ring's layout from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make crossings` | runs the short benches once at the corner crossings, outside CI |
 
 ## Pins
 
@@ -89,7 +97,7 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 |---|---|---|
 | inp, inn | input | bridge sense wires, common mode near 1.25 V; must stay between vss and vdda, since a bridge excited before vdda is up feeds vdda through the input switches |
 | outp, outn | output | differential output, 2 pF converter load on each side |
-| clk | input | 64 kHz rotation clock |
+| clk | input | 64 kHz rotation clock, 2 ns edges |
 | en | input | high enables; low powers the bias down at once and resets the sequencer; must be low while either supply rises and for one clock after both are valid |
 | pol | input | high crosses the inputs, so the output is inverted |
 | test | input | high holds the present state |
@@ -100,23 +108,43 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 
 ## Run time
 
-Simulation cost was measured before the continuous-integration plan was
-fixed. The device count is taken from the netlists by
-scripts/count_devices.py, and the CPU times are those printed by the gain
-bench (slice_cpu_s, rotating_cpu_s) on this machine with other runs beside
-it.
+The device count is taken from the netlists by scripts/count_devices.py.
+In the whole-IP transients the sequencer's gate netlist is replaced by its
+RTL co-simulated in Icarus, with a kit buffer at transistor level on each of
+its 50 outputs, so the rotating transient simulates vitora_core and 50
+buffers.
 
 | Netlist | Devices |
 |---|---|
-| vitora | 2307 |
-| vitora_core | 1203 |
+| vitora | 2460 |
+| vitora_core | 1356 |
 | vitora_seq | 1104 |
 
-| Run | Typical | Slow | Fast |
-|---|---|---|---|
-| 20 us slice of vitora: power-up and the first clock edge | 110 s | 136 s | 79 s |
-| Whole rotating transient, 602 us | 1669 s | 1814 s | 1587 s |
+The same 160 us slice of the rotating transient at typical, on the
+schematic, was run side by side before and after the co-simulated sequencer
+and KLU (benches/gain.py --slice 160e-6, first cut at commit 6864388 against
+this cut).
 
-A gain run adds about 3 minutes for the held states. `signoff run` runs the
-six gain runs side by side with the other benches; the first whole run on
-eight cores took 64 minutes, most of it the gain and linearity runs.
+| Run | CPU |
+|---|---|
+| First cut: gate netlist, ten-segment clock edges, no KLU | 625 s |
+| Co-simulated sequencer and KLU, ten-segment clock edges | 251 s (0.40) |
+| Co-simulated sequencer and KLU, plain 2 ns clock edges | 218 s (0.35) |
+
+The whole gain runs of ec49e4a on the extracted ring took the CPU below
+(held_cpu_s and rotating_cpu_s as printed, both polarities). At slow,
+polarity 1, the held transient was repeated once at a tighter reltol.
+
+| Part of one gain run | Typical | Slow | Fast |
+|---|---|---|---|
+| Held states | 247, 249 s | 255, 418 s | 234, 234 s |
+| Rotating transient, 602 us | 1187, 1216 s | 1235, 1294 s | 1216, 1162 s |
+
+The whole `make test` of that run (`/usr/bin/time bash .ci/run` in a fresh
+clone on eight cores, with an empty HOME) took 333 minutes (19,973 s) of
+CPU and 65 minutes of wall time, with a `make typical` at low priority
+beside it. This
+is over the plan's budget of 180 CPU-minutes for the whole run and 15 for
+one bench run, so CI would not finish on a two-core machine within its 120
+minutes. The savings that were tried and the cause are in the design notes
+(CPU of the whole run), and the budget stays in signoff/pending.
