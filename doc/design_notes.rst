@@ -431,12 +431,12 @@ each measured.
 The cost is set by the number of time points at each state change, about
 230 to 250 in the first 30 ns while twelve switch drivers flip, at 70 to 85
 ms of CPU for each point with about 1,400 PSP devices. A rotating transient
-has 38 state changes, so it takes 1,100 to 1,250 s at typical and slow with
-the extracted ring, against the plan's 620 s, which was scaled from slices of
-the schematic. Each gain run adds about 190 s for its held states, so the
-gain bench alone took 146 CPU-minutes for its six runs in that CI run. The
-held bench needs about 80 for its 20 samples and seq_gates about 25 for its
-three corners. The run-time budget therefore stays open in the pending
+has 38 state changes, so it takes 1,160 to 1,300 s at every corner with the
+extracted ring, against the plan's 620 s, which was scaled from slices of
+the schematic. Each gain run adds 230 to 420 s for its held states, so the
+gain bench alone took 149 CPU-minutes for its six runs in that CI run. The
+held bench took 97 for its 20 samples (two of them repeated once at a
+tighter reltol) and seq_gates 30 for its three corners. The run-time budget therefore stays open in the pending
 list (cpu_budget). CI still finishes on this machine's eight cores within
 its 120 minutes, but would not on two cores.
 
