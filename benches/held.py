@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# held.py   Held-state gains from the held deck's waveforms
+# held.py   Held-state gains of vitora_core
 # ==============================================================================
 """Runs the held deck on vitora_core and prints the eight held-state gains.
 
@@ -16,6 +16,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "held.sp")
+
 
 def deck_timing(path=DECK):
     """tfirst and thold of the held deck: state k is held from tfirst + k thold.
