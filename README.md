@@ -85,7 +85,7 @@ The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make typical` | runs the rotating gain transient at the typical corner for both polarities side by side, on the schematic with the sequencer co-simulated, and ends with one line that gives both gains (in a fresh clone of ec49e4a: "typical, schematic: rotating gain +7.00004 at polarity 0, -7.00004 at polarity 1", exit 0, 2,722 s of CPU for the two runs, which run in about 23 minutes side by side on an idle machine) |
+| `make typical` | runs the rotating gain transient at the typical corner for both polarities side by side, on the schematic with the sequencer co-simulated, and ends with one line that gives both gains (in a fresh clone of ec49e4a: "typical, schematic: rotating gain +7.00004 at polarity 0, -7.00004 at polarity 1", exit 0, 2,722 s of CPU for the two runs, about 23 minutes each, and 53 minutes of wall time at low priority beside a whole CI run) |
 | `make test` | runs the unit tests, builds the sequencer's gate netlist and the ring's layout from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI |
 
