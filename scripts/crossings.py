@@ -184,6 +184,9 @@ def text_table(results, rows, commit):
 
 def cell(result, rows):
     if not result["ok"]:
+        stop = re.search(r"Timestep too small; time = (\S+),", result["error"])
+        if stop:
+            return f"run failed: timestep too small at {float(stop.group(1)) * 1e6:.2f} us"
         return "run failed"
     shown = []
     for key in SUMMARY[result["bench"]]:
