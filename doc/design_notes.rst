@@ -472,7 +472,7 @@ and leakage highest. Every row that the crossings could judge was met.
      - ron_kohm 1.335
    * - ff_cold
      - ff, -40 C, 3.6 V, vddl 1.32 V, passives bcs
-     - stopped with timestep too small at 12.01 us
+     - mean_err_pct -0.00176 (first-cut deck stopped at 12.01 us)
      - pm_deg 67.36
      - settle_err_pct 0.002539, unpowered_closed 0
      - dc_gain_db 109.7, ugf_mhz 7.01, pm_follower_deg 88.88
@@ -496,7 +496,8 @@ and leakage highest. Every row that the crossings could judge was met.
      - ron_kohm 0.4209
    * - fs_3v6
      - fs, -40 C, 3.6 V, vddl 1.08 V, passives typ
-     - stopped with timestep too small at 12.02 us
+     - mean_err_pct -0.00195 at reltol 5e-5 (first-cut deck stopped at
+       12.02 us)
      - pm_deg 72.21
      - settle_err_pct 0.002098, unpowered_closed 0
      - dc_gain_db 111.8, ugf_mhz 6.568, pm_follower_deg 93.84
@@ -535,12 +536,15 @@ and leakage highest. Every row that the crossings could judge was met.
      - dead_min_ns 23.89, dead_max_ns 23.89
      - ron_kohm 0.6929
 
-The two held runs that stopped used the held deck of the first cut, which
-opened every switch for its first 12 us and closed state 0 at 12 us onto
-railed outputs (finding RV2), and they stopped there with the first-cut
-driver too. The crossings were not run again with the held deck of this cut
-(state 0 closed from time zero) and its repeats at a tighter reltol, so
-those two cells stay unmeasured.
+The two held runs that first stopped used the held deck of the first cut,
+which opened every switch for its first 12 us and closed state 0 at 12 us
+onto railed outputs (finding RV2), and they stopped there with the first-cut
+driver too. Both were run again by hand with the held deck of this cut
+(benches/crossing.py, commit eb4f324). ff at -40 C ran through. fs at -40 C
+and 3.6 V stopped with 'timestep too small' at the state change at 66 us,
+on bias_enb, and ran through at reltol 5e-5, which is the repeat that the
+held bench itself makes (1.11). The other cells come from the first make
+crossings run.
 
 6 Open
 ======
