@@ -100,7 +100,8 @@ test or run that covers it.
      - high
      - Eight registered one-hot lines drive the 48 controls through kit
        buffers.
-     - Device count and the timed 20 us slices are in the README.
+     - Device count, the 160 us slice before and after the co-simulated
+       sequencer, and the CPU of each gain run are in the README.
    * - R10
      - The op-amp was sized for 17.5 kohm and a 2 MHz unity-gain frequency.
      - medium
