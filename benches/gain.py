@@ -47,11 +47,6 @@ EXTRACTED = r"^\* vitora_ring, extracted by Magic\s*$"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def header():
-    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}"])
-
-
 def compile_sequencer(root, folder):
     """The sequencer RTL for the co-simulation, as seq_cosim.vvp in the run folder."""
     sources = [os.path.join(root, "benches", "logic", "seq_cosim.sv"),
@@ -86,7 +81,7 @@ def rotating_deck(polarity, vddl, stop, data, option=""):
     _, _, reversal = windows()
     lines = [
         "* rotating gain of vitora",
-        header(),
+        ngspice.signoff_includes(),
         f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
         ".include benches/bridge.inc",
         ".include benches/seq_cosim.inc",

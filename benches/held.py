@@ -19,18 +19,8 @@ DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "held.sp")
 
 
 def deck_timing(path=DECK):
-    """tfirst and thold of the held deck: state k is held from tfirst + k thold.
-
-    Each level is read where it ends, which is a breakpoint of the deck's
-    sources, so the solver has a settled point there. A window average
-    would take in the straight line to an earlier point up to 1 us before.
-    """
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    return measure.deck_param(text, "tfirst"), measure.deck_param(text, "thold")
+    """tfirst and thold of the held deck: state k is held from tfirst + k thold."""
+    return measure.deck_params(path, ("tfirst", "thold"))
 
 
 def deck(polarity, option="", path=DECK):
@@ -41,10 +31,7 @@ def deck(polarity, option="", path=DECK):
         raise measure.MeasureError(f"{path} has no polarity parameter")
     lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
              for line in lines[1:]]
-    head = ["* held-state gains of vitora_core",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            option]
+    head = ["* held-state gains of vitora_core", ngspice.signoff_includes(), option]
     return "\n".join(head + lines) + "\n"
 
 
@@ -55,6 +42,12 @@ def run(folder, polarity):
 
 
 def held_gains(path, timing=None):
+    """The eight gains, each from the two levels of its state.
+
+    Each level is read where it ends, which is a breakpoint of the deck's
+    sources, so the solver has a settled point there. A window average
+    would take in the straight line to an earlier point up to 1 us before.
+    """
     first, hold = timing or deck_timing()
     wave = measure.read_wrdata(path, ["vo", "vi"])
     t = wave["time"]

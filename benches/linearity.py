@@ -14,14 +14,10 @@ DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "linearity.sp")
 STATES = 8
 LEVELS = 11
 
+
 def deck_timing(path=DECK):
     """tfirst, tsettle, tstep and tedge of the linearity deck."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    return tuple(measure.deck_param(text, name) for name in ("tfirst", "tsettle", "tstep", "tedge"))
+    return measure.deck_params(path, ("tfirst", "tsettle", "tstep", "tedge"))
 
 
 def level_ends(timing):
@@ -57,7 +53,7 @@ def main(argv=None):
     path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "linearity.data")
     try:
         inputs, outputs = averaged_transfer(path)
-        for level, (vin, vout) in enumerate(zip(inputs, outputs)):
+        for level, vin in enumerate(inputs):
             print(f"level_{level}_in_mv = {vin * 1e3:.4f}")
         print(f"inl_pct = {measure.nonlinearity_pct(inputs, outputs):.5f}")
     except measure.MeasureError as error:

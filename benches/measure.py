@@ -88,6 +88,16 @@ def deck_param(text, name):
     return spice_number(found[0])
 
 
+def deck_params(path, names):
+    """The values of the named .param lines of the deck at path."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    return tuple(deck_param(text, name) for name in names)
+
+
 # ------------------------------------------------------------------------------
 # Waveform arithmetic
 # ------------------------------------------------------------------------------

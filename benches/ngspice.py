@@ -22,6 +22,12 @@ class TimestepError(measure.MeasureError):
         self.cpu = cpu
 
 
+def signoff_includes():
+    """The models and cells that signoff gives a command bench."""
+    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"])
+
+
 def write_spiceinit(folder, root):
     """One thread, the kit's compiled models, and the project on the sourcepath."""
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
