@@ -17,6 +17,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import held  # noqa: E402
 import measure  # noqa: E402
+import model  # noqa: E402
 import ngspice  # noqa: E402
 
 PERIOD = 1 / 64e3
@@ -155,7 +156,7 @@ def rotating(data, vddl, late=0):
         states.append(measure.held_states(t, lines, edges, vddl / 2))
         signs += measure.rotation_signs(t, wave["vo"], edges)
     errors = sum(measure.rotation_errors(part) for part in states)
-    return {"gain": gain, "out_p": out_p, "in_p": in_p, "idd": idd,
+    return {"gain": gain, "out_p": out_p, "in_p": in_p, "in_n": in_n, "idd": idd,
             "rotation_errors": errors, "signs": signs}
 
 
@@ -169,7 +170,7 @@ def ring_extracted(netlist):
     return bool(re.search(EXTRACTED, text, re.M))
 
 
-def report(held_values, data, vddl, polarity, extracted=False):
+def report(held_values, data, vddl, polarity, extracted=False, model_gain=None):
     """The figures of one gain run, as printed lines."""
     expected = -7.0 if polarity else 7.0
     result = rotating(data, vddl)
@@ -185,6 +186,9 @@ def report(held_values, data, vddl, polarity, extracted=False):
               f"gain_err_pct = {error:.5f}"]
     if extracted:
         lines.append(f"extracted_err_pct = {error:.5f}")
+    if model_gain is not None:
+        lines += [f"model_gain = {model_gain:.7f}",
+                  f"model_err_pct = {measure.error_pct(model_gain, gain):.5f}"]
     lines += [f"idd_ua = {result['idd'] * 1e6:.2f}",
               f"offset_uv = {measure.offset_uv(result['out_p'], result['in_p'], gain):.2f}",
               f"rotation_errors = {result['rotation_errors']}"]
@@ -234,12 +238,24 @@ def main(argv=None):
             folder, "rotating",
             lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
         extracted = ring_extracted(os.environ["SIGNOFF_NETLIST"])
-        lines = report(held_values, data, vddl, polarity, extracted)
+
+        # the model, with parameters from the held states of this run
+        gain_of_model = None
+        if held_values is not None:
+            values = model.parameters(os.path.join(folder, "held.data"))
+            params = os.path.join(folder, "model.params")
+            model.write_parameters(params, values, polarity)
+            inputs = rotating(data, vddl)
+            gain_of_model = model.model_gain(root, folder, params, polarity,
+                                             inputs["in_p"], inputs["in_n"])
+        lines = report(held_values, data, vddl, polarity, extracted, gain_of_model)
     except measure.MeasureError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1
 
     print(f"ring: {'extracted by Magic' if extracted else 'schematic'}")
+    print(f"source: transistors, ring {'extracted by Magic' if extracted else 'schematic'}, "
+          "for every figure but model_gain and model_err_pct, which come from the model")
     print("\n".join(lines))
     print(f"held_repeats = {held_repeats}")
     print(f"rotating_repeats = {repeats}")

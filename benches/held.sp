@@ -40,13 +40,15 @@ Vs7      s7  0  pulse(0 {vddl} {tfirst+7*thold} {tedge} {tedge} {thold-tedge} {8
 * Bridge
 * ------------------------------------------------------------------------------
 
-* +40 mV in the first half of each held state, -40 mV in the second, after
-* a ramp with the supplies
+* The excitation reverses at the middle of each held state only, so state k
+* holds +40 then -40 mV for even k and -40 then +40 mV for odd k. Each state
+* change then happens at a steady input, alternately -40 and +40 mV, and
+* shows its own error area.
 .param trev = {tfirst+thold/2}
-Vexp     exc_p  0  pwl(0 0 1u 2.5 {trev} 2.5 {trev+200n} 0 {trev+thold/2} 0
-+                      {trev+thold/2+200n} 2.5 {trev+thold} 2.5) r={trev}
-Vexn     exc_n  0  pwl(0 0 {trev} 0 {trev+200n} 2.5 {trev+thold/2} 2.5
-+                      {trev+thold/2+200n} 0 {trev+thold} 0) r={trev}
+Vexp     exc_p  0  pwl(0 0 1u 2.5 {trev} 2.5 {trev+200n} 0 {trev+thold} 0
++                      {trev+thold+200n} 2.5 {trev+2*thold} 2.5) r={trev}
+Vexn     exc_n  0  pwl(0 0 {trev} 0 {trev+200n} 2.5 {trev+thold} 2.5
++                      {trev+thold+200n} 0 {trev+2*thold} 0) r={trev}
 Xbridge  exc_p exc_n inp inn 0 bench_bridge x=0.016
 
 .option klu

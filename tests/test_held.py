@@ -13,13 +13,15 @@ import measure  # noqa: E402
 
 
 def _write_held(path, gains, offset=0.002, sign=1):
-    """Held-deck waveform: each state at +40 then -40 mV, settled."""
+    """Held-deck waveform, settled: even states at +40 then -40 mV, odd states
+    the other way round."""
     first, hold = held.deck_timing()
     rows = ["time vo vi"]
     t = 0.0
     rows.append(f"{t:.9e} 0 0")
     for state, gain in enumerate(gains):
-        for half, vin in enumerate((0.04 * sign, -0.04 * sign)):
+        levels = (0.04 * sign, -0.04 * sign) if state % 2 == 0 else (-0.04 * sign, 0.04 * sign)
+        for half, vin in enumerate(levels):
             start = first + hold * (state + half / 2)
             stop = start + hold / 2
             for time in (start + 1e-9, stop):
