@@ -185,7 +185,7 @@ module vitora_model (
         vavg          = 0.0;
     end
 
-    always @(clk or ctl or pols or polx or vin) begin : update
+    always @(clk or en or ctl or pols or polx or vin) begin : update
         int  next_state;
         real u;
 
@@ -193,13 +193,19 @@ module vitora_model (
         next_state = ring_state(ctl);
         u = input_seen(vin, pols, polx);
 
+        // en low starts the averaging afresh
+        if (!en) begin
+            rotations = 0;
+            vavg      = 0.0;
+        end
+
         if (next_state != state) begin
             settle_to(held_value(next_state, u));
             if (state >= 0)
                 deviation += area * u / tau;
 
             // mean over the last two rotations, taken as state 0 starts
-            if (next_state == 0 && state == STATES - 1) begin
+            if (en && next_state == 0 && state == STATES - 1) begin
                 rotations++;
                 if (rotations == 1) begin
                     mark_integral = integral;
