@@ -61,7 +61,7 @@ module seq_reset_tb;
         en = 1'b0;
         #100;
         check("after en falls");
-        $display("checks = %0d", checks);
+        $display("reset_checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end
