@@ -177,12 +177,14 @@ module seq_check_tb;
 
     // The state holds at 0 for two clocks, then the polarity is loaded and
     // the first rotation starts at the third rising edge after release.
+    // The model's average is taken at every second rotation boundary, so
+    // from the 27th edge on it spans two rotations after release.
     task automatic first_rotations(logic level);
         int  expected;
         bit  loaded;
         real wanted;
         release_with(level);
-        for (int count = 1; count <= 21; count++) begin
+        for (int count = 1; count <= 36; count++) begin
             after_edges(1);
             expected = count < 3 ? 0 : (count - 3) % 8;
             loaded   = count >= 3 ? level : 1'b0;
@@ -193,15 +195,20 @@ module seq_check_tb;
                   $sformatf("polx %b pols %b, expected polx %0d, %0d clocks after release with pol %0d",
                             polx, pols, loaded, count, level));
 
+            // The model's output is brought up to date at each clock edge, so
+            // it is read a nanosecond after the falling edge.
             @(negedge clk);
+            #1;
             check(state_now() == expected, "controls changed between rising edges");
             wanted = (loaded ? -GAIN : GAIN) * VIN;
             check(magnitude(vout - wanted) < 0.01 * GAIN * VIN,
                   $sformatf("model output %g V, expected %g V, %0d clocks after release with pol %0d",
                             vout, wanted, count, level));
+            if (count >= 27)
+                check(magnitude(vavg - wanted) < 0.01 * GAIN * VIN,
+                      $sformatf("model average %g V, expected %g V, %0d clocks after release with pol %0d",
+                                vavg, wanted, count, level));
         end
-        check(magnitude(vavg - wanted) < 0.01 * GAIN * VIN,
-              $sformatf("model average %g V after two rotations, expected %g V", vavg, wanted));
     endtask
 
     // =========================================================================
@@ -430,6 +437,7 @@ module seq_check_tb;
                             state_now()));
 
         @(negedge clk);
+        #1;
         wanted = (polx ? -GAIN : GAIN) * VIN;
         check(magnitude(vout - wanted) < 0.01 * GAIN * VIN,
               $sformatf("model output %g V, expected %g V, after a pol change", vout, wanted));
@@ -444,8 +452,12 @@ module seq_check_tb;
 
         first_rotations(1'b0);
         first_rotations(1'b1);
-        for (int index = 0; index < 6; index++)
+        // en falls after a random count of clocks, at any state and any
+        // count of rotations
+        for (int index = 0; index < 16; index++) begin
             first_rotations(pick(0, 1));
+            after_edges(pick(1, 12));
+        end
 
         for (int phase_case = 0; phase_case < 16; phase_case++)
             reset_at(phase_case);
