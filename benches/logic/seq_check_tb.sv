@@ -192,8 +192,8 @@ module seq_check_tb;
                   $sformatf("state %0d, expected %0d, %0d clocks after release with pol %0d",
                             state_now(), expected, count, level));
             check(polx === loaded && pols === !loaded,
-                  $sformatf("polx %b pols %b, expected polx %0d, %0d clocks after release with pol %0d",
-                            polx, pols, loaded, count, level));
+                  $sformatf("polx %b pols %b, expected %0d and %0d, %0d clocks after release",
+                            polx, pols, loaded, !loaded, count));
 
             // The model's output is brought up to date at each clock edge, so
             // it is read a nanosecond after the falling edge.
@@ -202,12 +202,12 @@ module seq_check_tb;
             check(state_now() == expected, "controls changed between rising edges");
             wanted = (loaded ? -GAIN : GAIN) * VIN;
             check(magnitude(vout - wanted) < 0.01 * GAIN * VIN,
-                  $sformatf("model output %g V, expected %g V, %0d clocks after release with pol %0d",
-                            vout, wanted, count, level));
+                  $sformatf("model output %g V, expected %g V, %0d clocks after release",
+                            vout, wanted, count));
             if (count >= 27)
                 check(magnitude(vavg - wanted) < 0.01 * GAIN * VIN,
-                      $sformatf("model average %g V, expected %g V, %0d clocks after release with pol %0d",
-                                vavg, wanted, count, level));
+                      $sformatf("model average %g V, expected %g V, %0d clocks after release",
+                                vavg, wanted, count));
         end
     endtask
 
@@ -220,15 +220,17 @@ module seq_check_tb;
         release_with(pick(0, 1));
         after_edges(pick(4, 30));
 
+        // Cases 0 and 1 fall in the time step of a rising edge, after and
+        // before clk itself rises.
         case (phase_case)
-            0: begin label = "just after a rising edge";   @(posedge clk);                 end
-            1: begin label = "just before a rising edge";  @(posedge clk); #(PERIOD);      end
-            2: begin label = "1 ns after a rising edge";   @(posedge clk); #1;             end
-            3: begin label = "1 ns before a rising edge";  @(posedge clk); #(PERIOD - 1);  end
-            4: begin label = "at a falling edge";          @(negedge clk);                 end
-            5: begin label = "a quarter period after";     @(posedge clk); #(PERIOD / 4);  end
-            6: begin label = "three quarters after";       @(posedge clk); #(PERIOD * 3 / 4); end
-            default: begin label = "at a random phase";    @(posedge clk); #(any_phase()); end
+            0: begin label = "at a rising edge, after clk"; @(posedge clk); end
+            1: begin label = "at a rising edge, before clk"; @(posedge clk); #(PERIOD); end
+            2: begin label = "1 ns after a rising edge"; @(posedge clk); #1; end
+            3: begin label = "1 ns before a rising edge"; @(posedge clk); #(PERIOD - 1); end
+            4: begin label = "at a falling edge"; @(negedge clk); end
+            5: begin label = "a quarter period after"; @(posedge clk); #(PERIOD / 4); end
+            6: begin label = "three quarters after"; @(posedge clk); #(PERIOD * 3 / 4); end
+            default: begin label = "at a random phase"; @(posedge clk); #(any_phase()); end
         endcase
         en = 1'b0;
 
