@@ -8,7 +8,7 @@ CONFIG     := signoff/vitora.toml
 KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ        := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq gds check typical signoff test crossings clean
+.PHONY: all setup seq gds check typical signoff test crossings datasheet clean
 
 all: seq
 
@@ -72,6 +72,15 @@ test: check seq gds
 # build/crossings
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# Once after a whole sign-off run: the datasheet's table, the README's
+# results and the plots, from the run in build/signoff and the records
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py $(COMMIT)
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -109,6 +109,8 @@ II2      0       inode2   dc 0 ac 0
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 let worst_cm  = 1e3
 let worst_dm  = 1e3
 let worst_op1 = 1e3
@@ -185,6 +187,10 @@ foreach level -0.02 0 0.02
       let loop_gain = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
       let loop_mag = mag(loop_gain)
       let loop_phase = 180/pi*cph(loop_gain)
+
+      * every loop, for the plot of the worst one
+      set name = "loop_{$k}_{$level}_{$mode}.data"
+      wrdata $name loop_mag loop_phase
 
       * A crossing that is not found leaves the sentinel, and the run then
       * prints no margin at all.

@@ -546,7 +546,49 @@ on bias_enb, and ran through at reltol 5e-5, which is the repeat that the
 held bench itself makes (1.11). The other cells come from the first make
 crossings run.
 
-6 Open
+6 Model and sequencer
+=====================
+
+6.1 Error area hidden by the reversals
+--------------------------------------
+
+The held transient first reversed the excitation at every half state, so
+each state change coincided with a reversal and the signal-proportional
+error area of a change could not be told from the settling of the input
+step. The excitation now reverses only in the middle of each state, so
+state k holds +40 then -40 mV for even k and the reverse for odd k, and the
+changes happen at a steady input, four at -40 mV and three at +40 mV. The
+area is the slope of each change's area against its input, after the
+linear settling from the previous held value (time constant times the
+step) is taken off. The time constant is read from the tail of each
+reversal, where the output step is about 560 mV. At typical (signoff sim
+model, commit e500f50) the time constant was 255 ns and the area -0.30 ns
+times the output, or -0.0019 % of gain, close to the -0.29 ns read by hand
+from the periods of the rotating transient of the CI run of ec49e4a.
+
+6.2 Model average carried across a reset
+----------------------------------------
+
+The sequencer bench found that the model's two-rotation average was not
+cleared by en, and that a reset from state 7 counted as a rotation
+boundary, so the first average after a second enable took in time from
+before the reset (-0.037 V where -0.07 V was expected, 16 misses). en low
+now restarts the count, and a boundary counts only while en is high. The
+gain bench enables once and was not affected.
+
+6.3 Circuit fault on the model bench
+------------------------------------
+
+The first candidate for the circuit fault was the closing-delay resistor
+of vitora_swdrv drawn at a tenth of its length (RC 1.7 ns). The model bench
+at typical then read an error area of +0.56 ns against -0.30 ns, still
+inside the 1.6 ns budget, so that slip is not caught by a model row. The
+fault is instead a Miller capacitor drawn at three times its area
+(miller_triple), which took the time constant from 255 ns to 809 ns against
+the 430 ns target of the op-amp (signoff sim model at typical on a patched
+copy of commit 41a6aef).
+
+7 Open
 ======
 
 No transistor row of the specification is open. The model, the self-checking

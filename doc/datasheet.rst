@@ -1,0 +1,265 @@
+.. ============================================================================
+.. datasheet.rst   vitora amplifier datasheet
+.. ============================================================================
+
+==========================================================
+vitora, dynamic-feedback instrumentation amplifier, SG13G2
+==========================================================
+
+1 Description
+=============
+
+vitora is an instrumentation amplifier IP for IHP SG13G2 with an absolute
+differential gain of 7, held within 0.2 % from -40 to 150 C without trim. It
+reads a strain-gauge Wheatstone bridge in pressure transmitters that are
+never recalibrated, and drives the 2 pF sampling load of the converter on
+each output.
+
+Two identical op-amps force a ring of eight rppd unit resistors through
+switches. In each state the ring is split into m = 3 units from the first
+op-amp's output to its inverting input, q = 1 unit between the inverting
+inputs, n = 3 units to the second output and p = 1 load unit, so the held
+gain is 1 + (M + N)/Q. The ring rotates one position per clock, every unit
+serves once as q, three times in m and three times in n, and the first-order
+mismatch terms cancel in the average over a rotation (A High-Temperature
+Electronic System for Pressure-Transducers, Section II). The inverting
+inputs and the outputs are sensed on the ring through switches that carry no
+DC current, so switch resistance stays out of the gain.
+
+.. figure:: vitora_blocks.png
+
+   Blocks of vitora. The 51 switch drivers serve the 48 ring switches, the
+   two polarity paths and the bias enable.
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60 12
+
+   * - Block
+     - Contents
+     - Supply
+   * - vitora_bias
+     - constant-gm reference with start-up branch and power-down
+     - vdda
+   * - vitora_opamp
+     - PMOS-input folded cascode with a Miller-compensated second stage
+     - vdda
+   * - vitora_ring
+     - 8 rppd units, 2 dummies and 48 transmission gates, drawn and extracted
+     - vdda
+   * - vitora_swdrv
+     - level shifter from vddl to vdda, break-before-make delay, gate outputs
+     - vddl, vdda
+   * - vitora_polmux
+     - 4 transmission gates that pass the inputs straight or crossed
+     - vdda
+   * - vitora_seq
+     - state counter, decode to the 48 controls, test-mode hold and step
+     - vddl
+
+2 Pins and supplies
+===================
+
+The pins are given below. Digital pins are 1.2 V CMOS levels referred to
+vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - bridge sense wires, common mode near 1.25 V, between vss and vdda
+   * - outp, outn
+     - output
+     - differential output, 2 pF converter load on each side
+   * - clk
+     - input
+     - 64 kHz rotation clock, 2 ns edges
+   * - en
+     - input
+     - high enables; low powers the bias down at once and resets the
+       sequencer, without the clock
+   * - pol
+     - input
+     - high crosses the inputs, so the output is inverted
+   * - test
+     - input
+     - high holds the present state
+   * - strobe
+     - input
+     - in test mode each rising edge steps the ring one position
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+   * - vddl
+     - supply
+     - 1.2 V logic supply (1.08 to 1.32 V)
+   * - vss
+     - supply
+     - common ground and substrate
+
+2.1 Power-up
+------------
+
+The supplies may come up in either order. Without vddl every switch driver
+holds its switch open and the bias-enable driver holds the bias off, so the
+op-amp outputs are never shorted while vddl is missing or late. en must be
+low while either supply rises and for one clock after both are valid,
+because the sequencer's flip-flops power up in any state. The bridge must
+not be excited before vdda is up, since a bridge above vdda feeds vdda
+through the input switches.
+
+3 Timing
+========
+
+en is asynchronous. While it is low the bias is off, the ring is held in
+state 0 and the polarity register is cleared. After en rises the state
+holds at 0 while the synchronisers fill, the polarity pin is loaded at the
+third rising clk edge, and the ring steps on every edge from the fourth, so
+the first rotation already has the pin's polarity. The latencies below are counted in rising
+clk edges after the pin changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Latency
+     - Note
+   * - en rises, polarity loaded
+     - 3 clocks
+     - state 0 held until then
+   * - en rises, first state step
+     - 4 clocks
+     - one step on every edge after
+   * - pol changes while rotating
+     - 3 to 10 clocks
+     - applied at the next rotation boundary (state 7 to 0)
+   * - pol changes in test mode
+     - 3 clocks
+     - applied as soon as it is synchronised
+   * - test rises, state held
+     - 2 clocks
+     - the ring steps up to twice more while test is synchronised
+   * - strobe rises in test mode, state step
+     - 3 clocks
+     - any width of at least 20 ns is counted once
+
+Strobes must be at least three clocks apart, and the first one at least
+three clocks after test rises. A strobe given while test is still low in
+the clock period in which test rises is counted as a step.
+
+4 Electrical characteristics
+============================
+
+The corners are typical (tt, 3.3 V, 27 C, vddl 1.2 V), slow (ss, 3.0 V,
+-40 C, wcs passives, vddl 1.08 V) and fast (ff, 3.6 V, 150 C, bcs passives,
+vddl 1.32 V). The table gives every row of the specification and every own
+row of the project with its limit and its figure at each corner. Where a
+row is measured at both polarities, both are given as polarity 0 / 1. The
+Source column says whether the figure comes from the model, from
+transistors with the ring as extracted by Magic from its layout, or from
+schematics. Stretch rows gate nothing and are marked as such. A row that
+was not measured in the run is shown empty with its status.
+
+.. include:: characteristics.rst
+
+The sign-off command prints the status and the figures. Its report calls
+every figure of this configuration a schematic one. The Source column is
+instead read from the netlist of each run, where signoff writes a line
+above a cell that Magic extracted.
+
+5 Tester procedure
+==================
+
+A tester measures the eight held-state gains in test mode, with the clock
+running and the bridge or a precision source at the inputs.
+
+1. Power up as in Section 2.1, with en low. Raise test, then raise en. The
+   ring then holds state 0.
+2. Apply +40 mV, wait at least 20 us, and read the differential output with
+   an averaging time of a whole number of mains periods. Apply -40 mV and
+   read again.
+3. Raise strobe for at least 20 ns. Wait at least four clocks and 20 us,
+   and repeat step 2 for the next state. Repeat until all eight states are
+   read.
+4. Compute for each state k its gain G_k = (V+ - V-)/(Vin+ - Vin-) and its
+   output offset O_k = (V+ + V-)/2 - G_k (Vin+ + Vin-)/2.
+5. Derive the mean held gain (the mean of the eight G_k), the per-state
+   spread (the standard deviation of the eight G_k over their mean) and the
+   input-referred offset (the mean of O_k over the mean gain).
+
+The expected values are given below. The per-state spread comes from unit
+mismatch and is the signature of a ring that rotates correctly. A device
+whose states all read the same gain within 0.01 % is suspect of a stuck
+state line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Expected
+     - Tolerance
+   * - Mean held gain
+     - 7.000
+     - within 0.2 %, and within 0.03 % of the rotating average
+   * - Any one held-state gain
+     - 7.000
+     - within 1.0 % (five times the 0.2 % sigma of one state)
+   * - Per-state spread
+     - about 0.2 %
+     - at most 0.6 %
+   * - Input-referred offset
+     - a few uV
+     - reported, removed by the converter's calibration
+
+The rotating gain is read with test low, as the mean output over a whole
+number of rotations (eight clocks each) at +40 and -40 mV.
+
+6 Noise and supply current
+==========================
+
+The supply current from vdda is given in the characteristics table (row
+supply_current, limited at typical) and by corner in the gain bench
+(idd_ua). The input-referred noise is given in Section 8.
+
+7 Plots
+=======
+
+The plots below are drawn by scripts/plots.py from the run that the
+characteristics table names and from the records of Section 8.
+
+.. figure:: vitora_held_gains.png
+
+   The eight held-state gains at each corner without mismatch, and over
+   the 20 mismatch samples at typical.
+
+.. figure:: vitora_loop_gain.png
+
+   Loop gain of the worst loop over every state, level and corner.
+
+.. figure:: vitora_gain_temperature.png
+
+   Average gain of the model against temperature.
+
+.. figure:: vitora_nonlinearity.png
+
+   Nonlinearity of the averaged transfer, from the model in 1 mV steps.
+
+.. figure:: vitora_ring_layout.png
+
+   The drawn ring: ten rppd units in one row with the outer two as
+   dummies, and the 48 switches beside their nodes.
+
+8 Records
+=========
+
+Records too long for CI were made once with the model, from block runs of
+vitora_core at each condition.

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet.py   Characteristics tables from one sign-off run
+# ==============================================================================
+"""Write the datasheet's characteristics table and the README's results.
+
+Reads the rows of signoff/vitora.toml (with the limits it includes) and the
+figures of one signoff run of it, and writes doc/characteristics.rst and
+the results block of README.md. Both name the run's commit.
+"""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "signoff", "vitora.toml")
+CORNERS = ("typical", "slow", "fast")
+EXTRACTED = "* vitora_ring, extracted by Magic"
+README_START = "<!-- results: written by scripts/datasheet.py -->"
+README_END = "<!-- end of results -->"
+
+
+def load_rows():
+    with open(CONFIG, "rb") as handle:
+        own = tomllib.load(handle)
+    with open(os.path.join(ROOT, own["include"]), "rb") as handle:
+        locked = tomllib.load(handle)
+    return locked.get("spec", []) + own.get("spec", [])
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}"
+    elif "max" in row:
+        text = f"at most {row['max']:g}"
+    else:
+        return "reported"
+    return f"{text} {unit}".strip()
+
+
+def source(run, row):
+    """Where a row's figure comes from: model, schematic or extracted ring."""
+    bench = row["figure"].split(".")[0]
+    if row["name"] == "model_agreement":
+        return "model against transistors, ring extracted"
+    if bench == "sequencer":
+        return "gate netlist in Icarus" if "gate" in row["figure"] else "RTL in Icarus"
+    if bench == "flow":
+        return "OpenROAD flow"
+    folders = [os.path.join(run, "spec", bench, name)
+               for name in sorted(os.listdir(os.path.join(run, "spec", bench)))] \
+        if os.path.isdir(os.path.join(run, "spec", bench)) else []
+    for folder in folders:
+        cells = os.path.join(folder, "cells.spice")
+        if os.path.isfile(cells):
+            with open(cells) as handle:
+                if EXTRACTED in handle.read(4096):
+                    return "transistors, ring extracted"
+            return "transistors, schematic"
+    return "not run"
+
+
+def read_values(run):
+    values = {}
+    with open(os.path.join(run, "spec", "values.csv")) as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split()[0].rstrip(",")
+            polarity = re.search(r"polarity=(\d)", entry["where"])
+            key = (entry["row"], corner)
+            values.setdefault(key, []).append((polarity.group(1) if polarity else "",
+                                               number(entry["value"])))
+    return values
+
+
+def read_status(run):
+    """signoff's own status of each row, by the row's description."""
+    status = {}
+    with open(os.path.join(run, "spec", "table.md")) as handle:
+        for line in handle:
+            cells = [entry.strip() for entry in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                status[cells[0]] = cells[-1]
+    if not status:
+        raise ValueError(f"no rows in the table of {run}")
+    return status
+
+
+def number(text):
+    value = float(text)
+    if value.is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.5g}"
+
+
+def cell(entries):
+    if not entries:
+        return ""
+    entries = sorted(entries)
+    if len(entries) == 2 and entries[0][0] == "0" and entries[1][0] == "1":
+        return f"{entries[0][1]} / {entries[1][1]}"
+    return ", ".join(value for _, value in entries)
+
+
+def table(run):
+    rows = load_rows()
+    values = read_values(run)
+    status = read_status(run)
+    lines = []
+    for row in rows:
+        corners = [cell(values.get((row["name"], corner), [])) for corner in CORNERS]
+        # signoff labels every figure of a configuration of kind models as
+        # schematic, so the Source column reads the run's own netlist instead.
+        verdict = status.get(row.get("about", row["name"]), "not run")
+        verdict = re.sub(r" on the schematic| on the layout", "", verdict)
+        lines.append([row["name"], row.get("about", row["name"]), limit_text(row)] + corners
+                     + [source(run, row), verdict])
+    return lines
+
+
+HEADER = ["Row", "Description", "Limit", "Typical", "Slow", "Fast", "Source", "Status"]
+
+
+def rst(lines, commit):
+    out = [f".. Written by scripts/datasheet.py from the signoff run of commit {commit}.",
+           "",
+           ".. list-table::",
+           "   :header-rows: 1",
+           "   :widths: 12 30 12 12 12 12 14 8",
+           ""]
+    for number, entries in enumerate([HEADER] + lines):
+        for index, entry in enumerate(entries):
+            out.append(f"   {'* -' if index == 0 else '  -'} {entry}")
+    return "\n".join(out) + "\n"
+
+
+def markdown(lines, commit):
+    out = [README_START,
+           f"Figures of the signoff run of commit {commit}; polarity 0 / 1 where a row has both.",
+           "",
+           "| " + " | ".join(HEADER[:1] + HEADER[2:]) + " |",
+           "|" + "---|" * (len(HEADER) - 1)]
+    for entries in lines:
+        out.append("| " + " | ".join(entries[:1] + entries[2:]) + " |")
+    out.append(README_END)
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("commit", help="commit that the run was made on")
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "vitora"))
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.run)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(ROOT, "doc", "characteristics.rst"), "w") as handle:
+        handle.write(rst(lines, args.commit))
+    readme = os.path.join(ROOT, "README.md")
+    with open(readme) as handle:
+        text = handle.read()
+    if README_START not in text or README_END not in text:
+        print("datasheet: README.md has no results block", file=sys.stderr)
+        return 1
+    start = text.index(README_START)
+    end = text.index(README_END) + len(README_END)
+    with open(readme, "w") as handle:
+        handle.write(text[:start] + markdown(lines, args.commit) + text[end:])
+    print("wrote doc/characteristics.rst and the results of README.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
