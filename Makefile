@@ -8,7 +8,7 @@ CONFIG     := signoff/vitora.toml
 KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ        := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq gds check typical signoff test crossings clean
+.PHONY: all setup seq gds flow check typical signoff test crossings clean
 
 all: seq
 
@@ -24,6 +24,11 @@ setup:
 	@command -v vvp >/dev/null || { echo "vvp is missing"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout" 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
+	@command -v openroad >/dev/null || { echo "openroad is missing"; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME names no OpenROAD flow"; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "the flow has no ihp-sg13g2 platform"; exit 1; }
+	@test -f /opt/signoff/sdc.tcl || { echo "signoff's sdc.tcl is missing"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
 # ------------------------------------------------------------------------------
@@ -47,6 +52,13 @@ gds: setup build/gds/vitora_ring.gds
 build/gds/vitora_ring.gds: layout/vitora_ring.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/vitora_ring.py $@
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock flow
+# ------------------------------------------------------------------------------
+
+flow: setup
+	flow/run.sh build/flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
