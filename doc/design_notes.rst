@@ -588,6 +588,45 @@ fault is instead a Miller capacitor drawn at three times its area
 the 430 ns target of the op-amp (signoff sim model at typical on a patched
 copy of commit 41a6aef).
 
+6.4 Sequencer bench read the model between its events
+------------------------------------------------------
+
+The model's output is advanced only at its own events (a clock edge, a
+state change, an input change), so a bench that samples it in the same time
+step as a clock edge races that update and reads the old value. The
+sequencer bench reads the model's output 1 ns after the edge.
+
+6.5 Reset bound into the strobe domain
+--------------------------------------
+
+en resets the strobe toggle, which the strobe itself clocks. A
+set_max_delay from an input port counts the port's input delay, so a
+1000 ns bound on en to the toggle's reset failed by 2125.67 ns against the
+3125 ns input budget (RSZ-0062). The bound is the input budget plus
+1000 ns.
+
+6.6 Core too small for the stock power grid
+-------------------------------------------
+
+At a core utilisation of 55 % (core 55.7 by 52.9 um) the stock flow stopped
+in 2_4_floorplan_pdn with "PDN-0185 Insufficient width (52.92 um) to add
+straps on layer TopMetal2", since its straps need a core about 54 um wide.
+The utilisation is 48 % (core 59.5 by 56.7 um, die 95.2 um square), so the
+die size is set by the stock grid and not by the 126 cells.
+
+6.7 Slack rounded in the text report
+------------------------------------
+
+The flow's 6_finish.rpt gives slack to 10 ps, so a 4 ps miss prints as
+-0.00 and would read as met. The flow bench reads the flow's metrics files
+(6_report.json and 5_2_route.json), which keep six digits. On commit
+1acacdc the flow gave 998.686 ns of setup slack (en to the strobe toggle's
+reset at slow, against its 4125 ns bound), 0.0963 ns of hold slack (the
+strobe toggle to itself at fast) and no routing violation, in 115 s of
+CPU. The KLayout minimal rule deck of the flow, run once by hand, reports
+only 15 global density and fill-coverage errors, since the block is left
+without metal fill.
+
 7 Open
 ======
 

@@ -39,8 +39,11 @@ test or run that covers it.
      - high
      - The dynamic error is budgeted as an area of 0.01 %. The model takes
        the error area of one state change from a block run.
-     - Not built yet: the model and the three-times dead-time copy are
-       pending.
+     - The gain bench prints held_vs_rot_pct and model_err_pct side by
+       side at every corner (row model_agreement), and the model bench
+       prints the time constant and the error area (rows model_tau and
+       model_area). The three-times dead-time copy is recorded in the
+       design notes.
    * - R3
      - A gain window that opens on the excitation reversal reads 0.22 % low.
      - medium
@@ -59,16 +62,19 @@ test or run that covers it.
      - gain bench prints the sign of each rotation's average, own row
        rotation_sign at both polarities. seq_gates releases en with pol high
        and sees polx high for the whole first rotation at transistor level,
-       at every corner, as the RTL does. The self-checking bench around the
-       model is pending.
+       at every corner, as the RTL does. The sequencer bench releases en
+       with pol high 18 times and sees every state of the first rotation
+       crossed, and the model's output inverted (row logic_bench).
    * - R5
      - A one-hot ring register never leaves an illegal state; two adjacent
        lines short outp to outn.
      - high
      - The state is a 3-bit counter and the one-hot lines are registered
        from its next state.
-     - Implemented in the sequencer RTL. The Icarus start-from-every-value
-       bench is pending.
+     - The sequencer bench starts from all 2048 values of the counter and
+       the one-hot register without reset; the controls must be legal one
+       clock later and never have adjacent lines high for the next eight
+       (row logic_bench).
    * - R6
      - The bias enable needed the clock, and the start-up figure could not
        see a bias that never starts.
@@ -86,7 +92,9 @@ test or run that covers it.
        is synchronised.
      - seq_gates steps once on a 2.5 ns and on a 1.5-clock strobe, and not
        on a strobe with test low, at transistor level at every corner. The
-       Icarus bench with 1000 strobes at random phase is pending.
+       sequencer bench gives 1000 strobes of 20 ns, half a period and three
+       periods at random phase, each counted once, and 200 with test low,
+       none counted (row logic_bench).
    * - R8
      - The level shifter was sized at the wrong corner and had no bench.
      - medium
@@ -284,3 +292,14 @@ budget, the drawn ring's own row). The findings on those changes are below.
        This is in the pin table, and the start-up bench's en-high case
        drives the bias alone.
      - startup bench cases of RV1.
+   * - P5
+     - The model bench took its held gains from DC operating points of
+       vitora_core, which took about 2 minutes each at slow and fell back to
+       transient ones at fast, so the model fault could only time out.
+     - medium
+     - The model's held gains, time constant and error area come from one
+       short transient, the held-state transient with the excitation
+       reversed in the middle of each state.
+     - model bench at every corner, rows model_tau and model_area, and the
+       planted fault miller_triple (a Miller capacitor three times too
+       large) must fail model_tau. Its CPU at each corner is in the README.
