@@ -4,28 +4,30 @@
 # ==============================================================================
 """Write the datasheet's characteristics table and the README's results.
 
-Reads the rows of signoff/vitora.toml (with the limits it includes) and the
-figures of one signoff run of it, and writes doc/characteristics.rst and
-the results block of README.md. Both name the run's commit.
+Reads the rows of both configurations in signoff/ (with the limits they
+include) and the figures of one signoff run of each, and writes
+doc/characteristics.rst and the results block of README.md. Both name the
+run's commit.
 """
 
 import argparse
 import csv
+import json
 import os
 import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = os.path.join(ROOT, "signoff", "vitora.toml")
+CONFIGS = ("vitora", "vitora_ring")
 CORNERS = ("typical", "slow", "fast")
 EXTRACTED = "* vitora_ring, extracted by Magic"
 README_START = "<!-- results: written by scripts/datasheet.py -->"
 README_END = "<!-- end of results -->"
 
 
-def load_rows():
-    with open(CONFIG, "rb") as handle:
+def load_rows(name):
+    with open(os.path.join(ROOT, "signoff", name + ".toml"), "rb") as handle:
         own = tomllib.load(handle)
     with open(os.path.join(ROOT, own["include"]), "rb") as handle:
         locked = tomllib.load(handle)
@@ -54,6 +56,8 @@ def source(run, row):
         return "gate netlist in Icarus" if "gate" in row["figure"] else "RTL in Icarus"
     if bench == "flow":
         return "OpenROAD flow"
+    if bench == "ring":
+        return "ring extracted, alone"
     folders = [os.path.join(run, "spec", bench, name)
                for name in sorted(os.listdir(os.path.join(run, "spec", bench)))] \
         if os.path.isdir(os.path.join(run, "spec", bench)) else []
@@ -108,8 +112,8 @@ def cell(entries):
     return ", ".join(value for _, value in entries)
 
 
-def table(run):
-    rows = load_rows()
+def table(run, name="vitora"):
+    rows = load_rows(name)
     values = read_values(run)
     status = read_status(run)
     lines = []
@@ -122,6 +126,38 @@ def table(run):
         lines.append([row["name"], row.get("about", row["name"]), limit_text(row)] + corners
                      + [source(run, row), verdict])
     return lines
+
+
+def goals(run):
+    """The goals' figures, printed by signoff without a bound."""
+    with open(os.path.join(run, "report.json")) as handle:
+        report = json.load(handle)
+    lines = []
+    for name, entry in report["checks"]["goals"]["figures"].items():
+        lines.append([name, "State sigma over held-mean sigma, stretch", "at least 10",
+                      f"{entry['value']:.5g}", "", "", "transistors, ring extracted",
+                      "recorded (stretch)"])
+    return lines
+
+
+def layout_checks(run):
+    with open(os.path.join(run, "report.json")) as handle:
+        report = json.load(handle)
+    lines = []
+    for check, about in (("drc", "Kit DRC of the drawn ring"), ("lvs", "LVS of the drawn ring")):
+        items = report["checks"][check]["items"]
+        text = "; ".join(item["text"] for item in items)
+        verdict = "met" if all(item["status"] == "pass" for item in items) else "missed"
+        lines.append([f"ring_{check}", about, "clean" if check == "drc" else "match",
+                      text, "", "", "layout", verdict])
+    return lines
+
+
+def all_rows(run_root):
+    """Every row of both configurations, the goals and the ring's layout checks."""
+    main = os.path.join(run_root, "vitora")
+    ring = os.path.join(run_root, "vitora_ring")
+    return (table(main) + goals(main) + table(ring, "vitora_ring") + layout_checks(ring))
 
 
 HEADER = ["Row", "Description", "Limit", "Typical", "Slow", "Fast", "Source", "Status"]
@@ -155,10 +191,11 @@ def markdown(lines, commit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("commit", help="commit that the run was made on")
-    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "vitora"))
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff"),
+                        help="signoff's output folder, holding vitora and vitora_ring")
     args = parser.parse_args(argv)
     try:
-        lines = table(args.run)
+        lines = all_rows(args.run)
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -33,44 +33,66 @@ out of the gain.
 
 ## Results
 
-The table below gives the figures of this cut at the three corners of the
-specification: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs
-passives) and fast (ff, 3.6 V, 150 C, bcs passives). Every bench that holds
-the ring (gain, held, linearity, loop) simulates it as extracted by Magic
-from its drawn layout, with the other blocks as schematics with estimated
-wire loads. No figure comes from the model. They were printed by the
-whole `.ci/run` of commit ec49e4a in a fresh clone. Polarity 0 and 1 gave
-the same magnitudes with opposite signs.
+The table below is written by scripts/datasheet.py from the figures of one
+whole sign-off run and is the same as the characteristics table of the
+datasheet (doc/datasheet.rst, Section 4). The corners are typical (tt,
+3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V,
+150 C, bcs passives). The Source column says whether a figure comes from
+the model, from transistors with the ring as extracted by Magic from its
+drawn layout, or from schematics with estimated wire loads. signoff's own
+report calls every figure of this configuration a schematic one, so the
+column is read from the netlist of each run instead.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|---|
-| Rotating gain error | ±0.2 % | -0.00357 % | -0.00398 % | -0.00557 % | gain |
-| Rotating gain error with the extracted ring | ±0.2 % at slow | | -0.00398 % | | gain |
-| Mean held gain against rotating | ±0.03 % | 0.00098 % | 0.00164 to 0.00188 % | 0.00127 % | gain |
-| Mean held gain error | | -0.00260 % | -0.00234 % | -0.00431 % | gain |
-| Supply current | ≤ 450 uA at typical | 309.4 uA | 231.4 uA | 486.5 uA | gain |
-| Clock periods out of rotation | 0 | 0 | 0 | 0 | gain |
-| Sigma of the mean held gain, 20 samples | ≤ 0.03 % | 0.00038 % | | | held |
-| Sigma of one held-state gain, 20 samples | | 0.199 % | | | held |
-| Spread ratio, held state over mean | ≥ 10 (stretch) | 525 | | | held |
-| Nonlinearity of the averaged transfer | ≤ 0.05 % | 0.00043 % | 0.00029 % | 0.00055 % | linearity |
-| Worst phase margin | ≥ 55 deg | 77.2 deg | 79.9 deg | 72.5 deg | loop |
-| Bias error 50 us after the ramp | ≤ 1 % | 0.0019 % | 0.0020 % | 0.0027 % | startup |
-| Start-up branch current, of the bias | ≤ 1 % | 0.19 % | 0.04 % | 0.26 % | startup |
-| Bias current without vddl, of the running bias | ≤ 1 % | 2.0e-5 % | 8.0e-8 % | 0.0048 % | startup |
-| Switches closed without vddl | 0 | 0 | 0 | 0 | startup |
-| Switch dead time, least and most | 10 to 30 ns | 20.13, 20.14 ns | 23.66, 23.68 ns | 17.77, 17.78 ns | switch |
-| Dead time at sf, -40 C, 3.6 V, vddl 1.08 V | 10 to 30 ns | 19.32, 19.33 ns | | | switch_sf |
-| Gate netlist outputs unlike the RTL | 0 | 0 | 0 | 0 | seq_gates |
-| Worst held-state ratio of the drawn ring | ±0.05 % | 3.8e-7 % | 7.3e-8 % | 0.0014 % | ring |
+<!-- results: written by scripts/datasheet.py -->
+Figures of the signoff run of commit ec49e4a; polarity 0 / 1 where a row has both.
 
-The drawn ring passes the kit's DRC and matches its schematic in LVS. The
-figures of the model, the sequencer bench around it and the sequencer's
-OpenROAD flow do not exist yet. These and the run-time budget are listed in
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical | -0.2 to 0.2 % | -0.00357 / -0.00358 |  |  | transistors, ring extracted | met |
+| gain_error | -0.2 to 0.2 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met |
+| gain_extracted | -0.2 to 0.2 % |  | -0.00398 / -0.00398 |  | transistors, ring extracted | met |
+| held_vs_rotating | -0.03 to 0.03 % | 0.00098 / 0.00098 | 0.00164 / 0.00188 | 0.00126 / 0.00127 | transistors, ring extracted | met |
+| supply_current | at most 450 uA | 309.39 / 309.39 |  |  | transistors, ring extracted | met |
+| input_offset | reported | 1.54 / -1.54 | 1.21 / -1.21 | 1.72 / -1.72 | transistors, ring extracted | measured (stretch) |
+| gain_error_tight | -0.05 to 0.05 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met (stretch) |
+| held_sigma | at most 0.03 % | 0.00037883 |  |  | transistors, ring extracted | met |
+| state_sigma | reported | 0.1989 |  |  | transistors, ring extracted | measured (stretch) |
+| linearity | at most 0.05 % | 0.00043 | 0.00029 | 0.00055 | transistors, ring extracted | met |
+| phase_margin | at least 55 deg | 77.162 | 79.901 | 72.475 | transistors, ring extracted | met |
+| startup | at most 1 % | 0.0018971 | 0.0019936 | 0.002654 | transistors, schematic | met |
+| model_agreement | -0.02 to 0.02 % |  |  |  | model against transistors, ring extracted | not measured |
+| logic_bench | at most 0 |  |  |  | RTL in Icarus | not measured |
+| logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
+| flow_setup | at least 0 ns |  |  |  | OpenROAD flow | not measured |
+| flow_hold | at least 0 ns |  |  |  | OpenROAD flow | not measured |
+| flow_route | at most 0 |  |  |  | OpenROAD flow | not measured |
+| rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
+| rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
+| late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
+| model_tau | at most 430 ns |  |  |  | not run | not run |
+| model_area | -1.6 to 1.6 ns |  |  |  | not run | not run |
+| startup_branch | at most 1 % | 0.18832 | 0.03757 | 0.26364 | transistors, schematic | met |
+| startup_unpowered_bias | at most 1 % | 2.0105e-05 | 8.0483e-08 | 0.0047664 | transistors, schematic | met |
+| startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors, schematic | met |
+| switch_flip | at least 1 | 1 | 1 | 1 | transistors, schematic | met |
+| switch_dead_time_min | at least 10 ns | 20.13 | 23.66 | 17.768 | transistors, schematic | met |
+| switch_dead_time_max | at most 30 ns | 20.14 | 23.675 | 17.78 | transistors, schematic | met |
+| switch_sf_flip | at least 1 | 1 |  |  | transistors, schematic | met |
+| switch_sf_dead_time_min | at least 10 ns | 19.32 |  |  | transistors, schematic | met |
+| switch_sf_dead_time_max | at most 30 ns | 19.333 |  |  | transistors, schematic | met |
+| seq_gates | at most 0 | 0 | 0 | 0 | transistors, schematic | met |
+| gate_netlist | at most 0 | 0 |  |  | gate netlist in Icarus | met |
+| gate_reset | at most 0 |  |  |  | gate netlist in Icarus | not run |
+| spread_ratio | at least 10 | 525.03 |  |  | transistors, ring extracted | recorded (stretch) |
+| ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3397e-08 | 0.0013755 | ring extracted, alone | met |
+| ring_drc | clean | no violation |  |  | layout | met |
+| ring_lvs | match | 106 devices and 104 ports match |  |  | layout | met |
+<!-- end of results -->
+
+The drawn ring passes the kit's DRC and matches its schematic in LVS in its
+own configuration, signoff/vitora_ring.toml, with the row ring_ratio. Every
+row that is not met, and every part not built, is listed in
 signoff/pending, which every test run prints at its end.
-
-The ring and its 48 switches are drawn by layout/vitora_ring.py with the
-kit's PCells (doc/vitora_ring_layout.png).
 
 ## Use
 
