@@ -10,7 +10,6 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VDDL and SIGNOFF_POLARITY describe the run.
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 
@@ -41,9 +40,6 @@ def edge(number, shift=0):
 # Simulator
 # ------------------------------------------------------------------------------
 
-
-# signoff writes this line above a cell that Magic extracted from its layout
-EXTRACTED = r"^\* vitora_ring, extracted by Magic\s*$"
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -160,16 +156,6 @@ def rotating(data, vddl, late=0):
             "rotation_errors": errors, "signs": signs}
 
 
-def ring_extracted(netlist):
-    """Whether the netlist holds vitora_ring as extracted by Magic."""
-    try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
-    return bool(re.search(EXTRACTED, text, re.M))
-
-
 def report(held_values, data, vddl, polarity, extracted=False, model_gain=None):
     """The figures of one gain run, as printed lines."""
     expected = -7.0 if polarity else 7.0
@@ -237,7 +223,8 @@ def main(argv=None):
         _, cpu, repeats = ngspice.run_transient(
             folder, "rotating",
             lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
-        extracted = ring_extracted(os.environ["SIGNOFF_NETLIST"])
+        extracted = ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"])
+        source = ngspice.ring_source(os.environ["SIGNOFF_NETLIST"])
 
         # the model, with parameters from the held states of this run
         gain_of_model = None
@@ -253,9 +240,8 @@ def main(argv=None):
         print(f"gain: {error}", file=sys.stderr)
         return 1
 
-    print(f"ring: {'extracted by Magic' if extracted else 'schematic'}")
-    print(f"source: transistors, ring {'extracted by Magic' if extracted else 'schematic'}, "
-          "for every figure but model_gain and model_err_pct, which come from the model")
+    print(source + ", for every figure but model_gain and model_err_pct, "
+          "which come from the model")
     print("\n".join(lines))
     print(f"held_repeats = {held_repeats}")
     print(f"rotating_repeats = {repeats}")

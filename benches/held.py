@@ -89,6 +89,7 @@ def main(argv=None):
             raise measure.MeasureError(f"unknown arguments {' '.join(argv)}")
         ngspice.write_spiceinit(folder, root)
         gains, cpu, repeats = run(folder, polarity)
+        print(ngspice.ring_source(os.environ["SIGNOFF_NETLIST"]))
         print("\n".join(report(gains, expected)))
     except measure.MeasureError as error:
         print(f"held: {error}", file=sys.stderr)

@@ -166,11 +166,12 @@ def main():
         write_parameters(params, values, polarity)
         in_high, in_low = 0.04, -0.04
         gain = model_gain(root, folder, params, polarity, in_high, in_low)
+        source = ngspice.ring_source(os.environ["SIGNOFF_NETLIST"])
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("sources: model_param_*, tau_ns, area_ns, dynamic_pct and held_mean_gain from "
-          "the held-state transient of vitora_core, model_gain from the model")
+    print(source + ", in the held-state transient of vitora_core, for every figure but model_gain,"
+          " which comes from the model")
     print("\n".join(report(values, gain)))
     print(f"held_repeats = {repeats}")
     print(f"held_cpu_s = {cpu:.0f}")

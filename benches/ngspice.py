@@ -4,6 +4,7 @@
 """Set-up and batch runs of ngspice in a bench's run folder."""
 
 import os
+import re
 import resource
 import subprocess
 
@@ -16,6 +17,10 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RETRIES = ("", ".option reltol=5e-5", ".option reltol=2.5e-5")
 
 
+# signoff writes this line above a cell that Magic extracted from its layout
+EXTRACTED = r"^\* vitora_ring, extracted by Magic\s*$"
+
+
 class TimestepError(measure.MeasureError):
     def __init__(self, message, cpu):
         super().__init__(message)
@@ -26,6 +31,22 @@ def signoff_includes():
     """The models and cells that signoff gives a command bench."""
     return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
+
+
+def ring_extracted(netlist):
+    """Whether the netlist holds vitora_ring as extracted by Magic."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
+    return bool(re.search(EXTRACTED, text, re.M))
+
+
+def ring_source(netlist):
+    """The source line that a bench prints above its figures."""
+    ring = "extracted by Magic" if ring_extracted(netlist) else "schematic"
+    return f"source: transistors, ring {ring}"
 
 
 def write_spiceinit(folder, root):

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import gain  # noqa: E402
+import ngspice  # noqa: E402
 import measure  # noqa: E402
 
 VDDL = 1.2
@@ -165,12 +166,12 @@ def test_truncated_file_fails(tmp_path):
 def test_extracted_ring_is_read_from_the_netlist(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text("* vitora_ring\n.subckt vitora_ring a b\nR1 a b 1k\n.ends\n")
-    assert not gain.ring_extracted(str(schematic))
+    assert not ngspice.ring_extracted(str(schematic))
     extracted = tmp_path / "extracted.spice"
     extracted.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n.ends\n")
-    assert gain.ring_extracted(str(extracted))
+    assert ngspice.ring_extracted(str(extracted))
     with pytest.raises(measure.MeasureError):
-        gain.ring_extracted(str(tmp_path / "none.spice"))
+        ngspice.ring_extracted(str(tmp_path / "none.spice"))
 
 
 def test_rotating_only_prints_no_held_figures(tmp_path):
