@@ -627,6 +627,37 @@ CPU. The KLayout minimal rule deck of the flow, run once by hand, reports
 only 15 global density and fill-coverage errors, since the block is left
 without metal fill.
 
+6.8 Three times the dead time
+-----------------------------
+
+A copy with the closing-delay resistor of vitora_swdrv at three times its
+length checks that the model follows a larger error area. The gain bench
+was run at typical, polarity 0, on that copy of commit 1d947b6 and beside
+it on commit e500f50 unchanged (signoff sim gain). The table gives the
+printed figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Design
+     - Three times the dead time
+   * - gain_err_pct
+     - -0.00357
+     - -0.01876
+   * - held_vs_rot_pct
+     - 0.00139
+     - 0.01661
+   * - model_err_pct
+     - -0.00055
+     - -0.00025
+
+The rotating gain fell by 0.0152 % while the held states did not move, and
+the model's gain fell with it to within 0.0003 %. The error area of the
+state changes is thus what the model reads from its block run, and a
+settling-only model would have missed the shift by 0.015 %, near the
+0.02 % limit of model_agreement.
+
 7 Open
 ======
 

@@ -97,11 +97,13 @@ signoff/pending, which every test run prints at its end.
 ## Use
 
 The project needs these tools on the PATH: ngspice, Yosys with read_slang,
-Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command of
-this workplace. PYTHON_EXE must name a Python with KLayout's module, and
-PDK_ROOT must hold ihp-sg13g2. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off, and SIGNOFF OPEN means that every failure is on
-the pending list.
+Icarus Verilog, OpenROAD with the OpenROAD flow scripts at FLOW_HOME (for
+the sequencer's flow), KLayout, Python 3 with pytest, and `signoff`, the
+sign-off command of this workplace. PYTHON_EXE must name a Python with
+KLayout's module, and PDK_ROOT must hold ihp-sg13g2. `make datasheet` also
+needs matplotlib, which it installs when it is missing. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off, and SIGNOFF OPEN means that
+every failure is on the pending list.
 
 The commands below do all the set-up on a fresh machine.
 
@@ -109,6 +111,9 @@ The commands below do all the set-up on a fresh machine.
 |---|---|
 | `make typical` | runs the rotating gain transient at the typical corner for both polarities side by side, on the schematic with the sequencer co-simulated, and ends with one line that gives both gains (in a fresh clone of ec49e4a: "typical, schematic: rotating gain +7.00004 at polarity 0, -7.00004 at polarity 1", exit 0, 2,722 s of CPU for the two runs, about 23 minutes each, and 53 minutes of wall time at low priority beside a whole CI run) |
 | `make test` | runs the unit tests, builds the sequencer's gate netlist and the ring's layout from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make flow` | runs the kit's stock OpenROAD flow on the sequencer into build/flow |
+| `make datasheet` | after a whole `make test`, writes the datasheet's characteristics table, the results above and the plots from build/signoff |
+| `make temperature`, `make nonlinearity`, `make noise` | the records made outside CI with the model and with .noise (datasheet, Section 8) |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI |
 
 ## Pins
