@@ -292,6 +292,14 @@
      - 
      - gate netlist in Icarus
      - not run
+   * - idd_by_corner
+     - Analog supply current at each corner
+     - reported uA
+     - 309.39
+     - 231.36
+     - 486.45
+     - transistors, ring extracted
+     - reported
    * - spread_ratio
      - State sigma over held-mean sigma, stretch
      - at least 10

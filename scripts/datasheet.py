@@ -140,6 +140,26 @@ def goals(run):
     return lines
 
 
+def printed(run, bench, corner, name):
+    """A figure as a bench printed it, from its run folder at polarity 0."""
+    for folder in (f"{corner}_polarity_0", corner):
+        log = os.path.join(run, "spec", bench, folder, "command.log")
+        if os.path.isfile(log):
+            with open(log) as handle:
+                found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.M)
+            if len(found) != 1:
+                raise ValueError(f"{log} prints {name} {len(found)} times")
+            return number(found[0])
+    return ""
+
+
+def supply(run):
+    """Supply current at each corner, which only typical limits."""
+    corners = [printed(run, "gain", corner, "idd_ua") for corner in CORNERS]
+    return [["idd_by_corner", "Analog supply current at each corner", "reported uA"]
+            + corners + ["transistors, ring extracted", "reported"]]
+
+
 def layout_checks(run):
     with open(os.path.join(run, "report.json")) as handle:
         report = json.load(handle)
@@ -157,7 +177,8 @@ def all_rows(run_root):
     """Every row of both configurations, the goals and the ring's layout checks."""
     main = os.path.join(run_root, "vitora")
     ring = os.path.join(run_root, "vitora_ring")
-    return (table(main) + goals(main) + table(ring, "vitora_ring") + layout_checks(ring))
+    return (table(main) + supply(main) + goals(main) + table(ring, "vitora_ring")
+            + layout_checks(ring))
 
 
 HEADER = ["Row", "Description", "Limit", "Typical", "Slow", "Fast", "Source", "Status"]

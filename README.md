@@ -83,6 +83,7 @@ Figures of the signoff run of commit ec49e4a; polarity 0 / 1 where a row has bot
 | seq_gates | at most 0 | 0 | 0 | 0 | transistors, schematic | met |
 | gate_netlist | at most 0 | 0 |  |  | gate netlist in Icarus | met |
 | gate_reset | at most 0 |  |  |  | gate netlist in Icarus | not run |
+| idd_by_corner | reported uA | 309.39 | 231.36 | 486.45 | transistors, ring extracted | reported |
 | spread_ratio | at least 10 | 525.03 |  |  | transistors, ring extracted | recorded (stretch) |
 | ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3397e-08 | 0.0013755 | ring extracted, alone | met |
 | ring_drc | clean | no violation |  |  | layout | met |
