@@ -427,6 +427,18 @@ each measured.
        'timestep too small' at 0.15 and 2.4 us
    * - 20 ns edges on the held state lines, and bypass
      - No saving (195 s and 183 s against 185 s)
+   * - The held transient with the excitation reversed once per state
+       (8 reversals instead of 16)
+     - 2,820 time points and 248 s against about 3,560 points and 280 s
+   * - method=trap on that held transient
+     - Stopped with 'timestep too small' at 2.4 us, at the bias-enable
+       driver's output
+   * - chgtol raised to 1e-13 on that held transient
+     - Stopped with 'timestep too small' at 2.4 us, at the same node
+   * - reltol 2e-4 on that held transient
+     - 200 s against 248 s, the held gains 3e-6 lower and the time
+       constant 248 ns against 255 ns; not taken, since the plan sets
+       1e-4 for the simulator's share of the gain budget
 
 The cost is set by the number of time points at each state change, about
 230 to 250 in the first 30 ns while twelve switch drivers flip, at 70 to 85
