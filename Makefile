@@ -8,7 +8,8 @@ CONFIG     := signoff/vitora.toml
 KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ        := build/seq/vitora_seq.sp
 
-.PHONY: all setup seq gds check typical signoff test crossings clean
+.PHONY: all setup seq gds check typical signoff test crossings temperature nonlinearity \
+        noise clean
 
 all: seq
 
@@ -72,6 +73,20 @@ test: check seq gds
 # build/crossings
 crossings: setup
 	$(PYTHON) scripts/crossings.py
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+
+# Tables in build/records; the committed copies are in doc/records.
+temperature: setup
+	$(PYTHON) scripts/temperature.py
+
+nonlinearity: setup
+	$(PYTHON) scripts/nonlinearity.py
+
+noise: setup
+	$(PYTHON) scripts/noise.py
 
 clean:
 	rm -rf build

@@ -37,14 +37,21 @@ def level_ends(timing):
     return ends
 
 
-def averaged_transfer(path, timing=None):
+def state_transfers(path, timing=None):
+    """Inputs and outputs of the eleven levels of each held state."""
     wave = measure.read_wrdata(path, ["vo", "vi"])
     t = wave["time"]
+    return [([measure.value_at(t, wave["vi"], end) for end in row],
+             [measure.value_at(t, wave["vo"], end) for end in row])
+            for row in level_ends(timing or deck_timing())]
+
+
+def averaged_transfer(path, timing=None):
     inputs, outputs = [0.0] * LEVELS, [0.0] * LEVELS
-    for row in level_ends(timing or deck_timing()):
-        for level, end in enumerate(row):
-            inputs[level] += measure.value_at(t, wave["vi"], end) / STATES
-            outputs[level] += measure.value_at(t, wave["vo"], end) / STATES
+    for state_inputs, state_outputs in state_transfers(path, timing):
+        for level in range(LEVELS):
+            inputs[level] += state_inputs[level] / STATES
+            outputs[level] += state_outputs[level] / STATES
     return inputs, outputs
 
 

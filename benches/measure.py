@@ -245,6 +245,83 @@ def nonlinearity_pct(inputs, outputs):
     return 100 * worst / span
 
 
+def polynomial_fit(inputs, outputs, degree):
+    """Least-squares polynomial coefficients, lowest order first."""
+    if len(inputs) != len(outputs):
+        raise MeasureError("inputs and outputs differ in count")
+    values = list(inputs) + list(outputs)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasureError("an input or output is not a finite number")
+    if len(set(inputs)) <= degree:
+        raise MeasureError(f"a polynomial of degree {degree} needs {degree + 1} distinct inputs")
+
+    # Normal equations on inputs scaled to +-1, which keeps them well conditioned.
+    scale = max(abs(x) for x in inputs)
+    size = degree + 1
+    powers = [[(x / scale) ** k for k in range(size)] for x in inputs]
+    matrix = [[sum(row[i] * row[j] for row in powers) for j in range(size)] +
+              [sum(row[i] * y for row, y in zip(powers, outputs))] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda r: abs(matrix[r][column]))
+        if abs(matrix[pivot][column]) < 1e-12 * len(inputs):
+            raise MeasureError("the fit is singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for other in range(size):
+            if other != column:
+                factor = matrix[other][column] / matrix[column][column]
+                matrix[other] = [a - factor * b for a, b in zip(matrix[other], matrix[column])]
+    return [matrix[k][size] / matrix[k][k] / scale ** k for k in range(size)]
+
+
+def polynomial_value(coefficients, x):
+    return sum(c * x ** k for k, c in enumerate(coefficients))
+
+
+def cubic_fit(inputs, outputs):
+    """Offset, gain, square and cubic coefficients of a least-squares cubic."""
+    return tuple(polynomial_fit(inputs, outputs, 3))
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+
+def integrated_noise(frequencies, densities):
+    """RMS of a noise density in V/sqrt(Hz) over the frequencies given.
+
+    Each segment's power density is taken as a power law between its two
+    points, as ngspice integrates it, so 1/f noise is integrated exactly.
+    """
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("a noise spectrum needs at least two points of equal count")
+    if not all(math.isfinite(value) and value > 0 for value in list(frequencies) + list(densities)):
+        raise MeasureError("a frequency or noise density is not a positive number")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies do not rise")
+    power = 0.0
+    for f0, f1, d0, d1 in zip(frequencies, frequencies[1:], densities, densities[1:]):
+        s0, s1 = d0 * d0, d1 * d1
+        exponent = math.log(s1 / s0) / math.log(f1 / f0)
+        if abs(exponent + 1) < 1e-9:
+            power += s0 * f0 * math.log(f1 / f0)
+        else:
+            power += s0 * f0 / (exponent + 1) * ((f1 / f0) ** (exponent + 1) - 1)
+    return math.sqrt(power)
+
+
+def spot_density(frequencies, densities, at):
+    """Noise density at one frequency, a power law between the neighbouring points."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("a noise spectrum needs at least two points of equal count")
+    if not frequencies[0] <= at <= frequencies[-1]:
+        raise MeasureError(f"{at} Hz lies outside the spectrum {frequencies[0]} to {frequencies[-1]} Hz")
+    logs = [math.log(f) for f in frequencies]
+    if any(d <= 0 for d in densities):
+        raise MeasureError("a noise density is not positive")
+    return math.exp(_interpolate(logs, [math.log(d) for d in densities], math.log(at)))
+
+
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------

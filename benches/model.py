@@ -95,12 +95,15 @@ def parameters(path, timing=None):
 
 
 def write_parameters(path, values, polarity):
+    """The model's parameter file; square and cubic terms are 0 unless values has them."""
+    squares = values.get("squares")
+    cubics = values.get("cubics")
     lines = []
     for state in range(STATES):
         lines += [f"gain_{state} {values['gains'][state]:.12e}",
                   f"offset_{state} {values['offsets'][state]:.12e}",
-                  f"square_{state} 0",
-                  f"cubic_{state} 0"]
+                  f"square_{state} {squares[state]:.12e}" if squares else f"square_{state} 0",
+                  f"cubic_{state} {cubics[state]:.12e}" if cubics else f"cubic_{state} 0"]
     lines += [f"tau {values['tau']:.12e}", f"area {values['area']:.12e}",
               f"polarity {polarity}"]
     with open(path, "w") as handle:
@@ -134,6 +137,36 @@ def model_gain(root, folder, params, polarity, in_high, in_low):
     if len(found) != 1:
         raise measure.MeasureError(f"the model printed its gain {len(found)} times")
     return float(found[0])
+
+
+def model_transfer(root, folder, params, polarity, first, step, points):
+    """The model's average output over two rotations at each of points inputs.
+
+    The inputs are first + k step; returns the inputs as the model saw them
+    and its outputs.
+    """
+    binary = os.path.join(folder, "model_sweep_tb.vvp")
+    sources = [os.path.join(root, "benches", "logic", "model_sweep_tb.sv"),
+               os.path.join(root, "rtl", "vitora_model.sv"),
+               os.path.join(root, "rtl", "vitora_seq.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed on the model:\n{compiled.stderr}")
+    arguments = [f"+model_params={params}", f"+vin_first={first:.12e}", f"+vin_step={step:.12e}",
+                 f"+points={points}"]
+    if polarity:
+        arguments.append("+pol")
+    result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True)
+    with open(os.path.join(folder, "model_sweep_tb.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise measure.MeasureError("the model sweep failed, see model_sweep_tb.log")
+    found = re.findall(rf"^model_point (\d+) ({measure.NUMBER}) ({measure.NUMBER})$",
+                       result.stdout, re.M)
+    if [int(index) for index, _, _ in found] != list(range(points)):
+        raise measure.MeasureError(f"the model sweep printed {len(found)} of {points} points")
+    return [float(vin) for _, vin, _ in found], [float(vavg) for _, _, vavg in found]
 
 
 # ------------------------------------------------------------------------------
