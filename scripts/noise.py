@@ -17,8 +17,8 @@ import sys
 import records
 from records import measure
 
-import crossing  # noqa: E402
-import ngspice  # noqa: E402
+import crossing
+import ngspice
 
 DECK = os.path.join(records.ROOT, "benches", "noise.sp")
 CORNER = "typical"

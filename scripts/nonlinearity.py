@@ -17,8 +17,8 @@ import sys
 import records
 from records import measure
 
-import linearity  # noqa: E402
-import model  # noqa: E402
+import linearity
+import model
 
 CORNERS = ["typical", "slow", "fast"]
 FIRST, STEP, POINTS = -0.05, 0.001, 101
