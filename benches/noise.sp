@@ -43,8 +43,9 @@ Vin      bridge_p  inp  dc 0 ac 1
 * Operating point
 * ------------------------------------------------------------------------------
 
-* The constant-gm bias also has a solution with no current, which the DC
-* solver can reach. The nodeset holds its gates at the running point.
+* The constant-gm bias also has a solution with no current. The nodeset
+* starts the solver at the running point, and the script checks the bias,
+* the ring state and the output level before it reads any noise.
 .nodeset v(xdut.xbias.ngate)=0.9 v(xdut.xbias.pgate)={vdd-1.25}
 .nodeset v(xdut.bias_en)={vdd} v(xdut.bias_enb)=0
 

@@ -199,11 +199,11 @@ def run(case, out):
     environment = records.prepare(folder, process, temp, vdd, vddl, passives)
     ngspice.write_spiceinit(folder, records.ROOT)
     try:
-        text, cpu = ngspice.run(folder, "noise",
-                                deck(state, imbalance, header(environment["SIGNOFF_NETLIST"])))
-        return name, read_case(text, state, vdd), cpu, ""
+        text, _ = ngspice.run(folder, "noise",
+                              deck(state, imbalance, header(environment["SIGNOFF_NETLIST"])))
+        return name, read_case(text, state, vdd), ""
     except measure.MeasureError as error:
-        return name, None, 0.0, str(error)
+        return name, None, str(error)
 
 
 def main(argv=None):
@@ -222,14 +222,14 @@ def main(argv=None):
           "with the bench bridge at the input and 2 pF loads. ngspice has no periodic noise "
           "analysis, so the rotation of the ring is not in these figures.")
     rows, failed = [], []
-    for name, result, cpu, error in results:
+    for name, result, error in results:
         if result is None:
             failed.append(name)
             print(f"{name}: FAILED: {error}")
             continue
         groups = result["groups_uv"]
         print(f"{name}: operating point checked (ring state, bias, output level), "
-              f"idd {result['idd_ua']:.1f} uA, gain {result['gain']:.5f}, cpu {cpu:.0f} s")
+              f"idd {result['idd_ua']:.1f} uA, gain {result['gain']:.5f}")
         print(f"  noise_uv_rms_{name} = {result['input_uv']:.3f}")
         print(f"  ngspice_inoise_total_uv_{name} = {result['ngspice_input_uv']:.3f}")
         print(f"  density_1hz_nv_{name} = {result['spots'][0]:.1f}")
