@@ -191,7 +191,7 @@ def loop_gain(run):
 
 def temperature(path):
     rows = read_records(path)
-    temps = [float(row["temperature_c"]) for row in rows]
+    temps = [float(row["temp_c"]) for row in rows]
     errors = [float(row["model_err_pct"]) for row in rows]
     figure, axes = plt.subplots(figsize=(6, 3.4))
     axes.plot(temps, errors, "o-")
@@ -208,13 +208,23 @@ def temperature(path):
 
 
 def nonlinearity(path):
+    """Deviation of the model's averaged transfer from its least-squares line."""
     rows = read_records(path)
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        points = [(float(row["input_mv"]), float(row["deviation_pct"]))
+        points = [(float(row["vin_mv"]), float(row["vavg_v"]))
                   for row in rows if row["corner"] == corner]
-        if points:
-            axes.plot(*zip(*points), color=COLOURS[corner], label=corner)
+        if not points:
+            raise ValueError(f"{path} has no points at {corner}")
+        inputs, outputs = zip(*points)
+        count = len(points)
+        mean_in, mean_out = sum(inputs) / count, sum(outputs) / count
+        slope = (sum((x - mean_in) * (y - mean_out) for x, y in points)
+                 / sum((x - mean_in) ** 2 for x in inputs))
+        full_scale = abs(slope) * (max(inputs) - min(inputs))
+        deviation = [(y - mean_out - slope * (x - mean_in)) / full_scale * 100
+                     for x, y in points]
+        axes.plot(inputs, deviation, color=COLOURS[corner], label=corner)
     axes.set_xlabel("input (mV)")
     axes.set_ylabel("deviation from the line (% of full scale)")
     axes.set_title("Nonlinearity of the averaged transfer, model, 1 mV steps", fontsize=9)
