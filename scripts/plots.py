@@ -125,8 +125,9 @@ def held_gains(run):
         samples.plot(range(8), [(gain / 7 - 1) * 100 for gain in gains], color="grey",
                      linewidth=0.7)
         samples.plot([8.3], [(values["held_mean_gain"] / 7 - 1) * 100], "k.")
-    samples.set_title(f"Held-state gains, {len(paths)} mismatch samples, typical\n"
-                      "(dots: mean of the eight)", fontsize=9)
+    samples.set_title(f"Held-state gains, {len(paths)} mismatch samples, typical",
+                      fontsize=9)
+    samples.set_xticks(list(range(8)) + [8.3], [str(state) for state in range(8)] + ["mean"])
     samples.set_xlabel("state")
     samples.grid(alpha=0.3)
     figure.tight_layout()
@@ -193,16 +194,23 @@ def temperature(path):
     rows = read_records(path)
     temps = [float(row["temp_c"]) for row in rows]
     errors = [float(row["model_err_pct"]) for row in rows]
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    axes.plot(temps, errors, "o-")
-    axes.axhline(0.2, color="red", linewidth=0.8)
-    axes.axhline(-0.2, color="red", linewidth=0.8)
-    axes.set_ylim(-0.25, 0.25)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("average gain error (%)")
-    axes.set_title("Model average gain against temperature, typical, 3.3 V\n"
-                   "(limits of the specification in red)", fontsize=9)
-    axes.grid(alpha=0.3)
+    held = [(float(row["held_mean_gain"]) / 7 - 1) * 100 for row in rows]
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.4))
+    whole.plot(temps, errors, "o-")
+    whole.axhline(0.2, color="red", linewidth=0.8)
+    whole.axhline(-0.2, color="red", linewidth=0.8)
+    whole.set_ylim(-0.25, 0.25)
+    whole.set_title("Against the limits of the specification (red)", fontsize=9)
+    zoom.plot(temps, errors, "o-", label="model average gain")
+    zoom.plot(temps, held, "s--", label="mean held-state gain")
+    zoom.set_title("Magnified", fontsize=9)
+    zoom.legend(fontsize=8)
+    for axes in (whole, zoom):
+        axes.set_xlabel("temperature (C)")
+        axes.set_ylabel("gain error (%)")
+        axes.grid(alpha=0.3)
+    figure.suptitle("Average gain against temperature, typical process, 3.3 V, from the model",
+                    fontsize=9)
     figure.tight_layout()
     save(figure, "vitora_gain_temperature.png")
 
