@@ -226,9 +226,38 @@ number of rotations (eight clocks each) at +40 and -40 mV.
 6 Noise and supply current
 ==========================
 
-The supply current from vdda is given in the characteristics table (row
-supply_current, limited at typical) and by corner in the gain bench
-(idd_ua). The input-referred noise is given in Section 8.
+The supply current from vdda is given in the characteristics table at
+every corner (idd_by_corner). The specification limits it at 3.3 V and
+27 C only (row supply_current).
+
+The input-referred noise below is an estimate from ngspice .noise on
+vitora_core held in one state at typical, with the bridge's source
+impedance and the 2 pF loads (make noise, commit 5af94bf, schematic ring).
+ngspice has no periodic noise analysis, so the noise of the rotating
+amplifier is not simulated. The ring's rotation does not chop the op-amps,
+so their flicker noise passes to the output. Only the converter's
+reversed-signal calibration removes it, at the converter's own rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Figure
+     - Estimate
+   * - Integrated noise, 0.1 Hz to 1 kHz
+     - 27.8 uV rms
+   * - Density at 1 Hz
+     - 10.2 uV/rtHz
+   * - Density at 1 kHz
+     - 225 nV/rtHz
+   * - Share of the op-amps (input pairs 22.5 uV)
+     - 27.4 uV rms
+   * - Share of the bridge
+     - 4.9 uV rms
+   * - Share of the ring
+     - 0.6 uV rms
+
+State 1 and an input of +40 mV gave the same figures within 0.001 uV.
 
 7 Plots
 =======
@@ -261,5 +290,64 @@ characteristics table names and from the records of Section 8.
 8 Records
 =========
 
-Records too long for CI were made once with the model, from block runs of
-vitora_core at each condition.
+Records too long for CI were made once with the model. Each takes its
+parameters from block runs of vitora_core at the same condition, on the
+schematic ring at polarity 0, and its table is kept in doc/records with the
+script and commit that wrote it.
+
+The average gain from -40 to 150 C in steps of 20 C (and at 27 C) was
+taken at typical process and 3.3 V, with a held-state transient at each
+temperature (make temperature, commit c2b87c3). The worst error of the
+model's average gain was +0.00138 % at -40 C, and it moved by 0.00228 %
+over the whole range, against the specification's 0.2 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 15 15
+
+   * - Temperature
+     - Mean held gain
+     - Model average gain
+     - Time constant
+     - Error area
+   * - -40 C
+     - 6.9998748
+     - 7.0000965
+     - 232 ns
+     - 0.495 ns
+   * - 27 C
+     - 6.9998502
+     - 7.0000066
+     - 255 ns
+     - 0.349 ns
+   * - 150 C
+     - 6.9998637
+     - 6.9999430
+     - 284 ns
+     - 0.177 ns
+
+The full nonlinearity over +-50 mV in 1 mV steps was taken from the model,
+with each state's transfer fitted by a cubic through the 11 levels of the
+linearity transient at each corner (make nonlinearity, commit 5cfcd51). The
+last column gives the nonlinearity of the 11 transistor levels themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model, 101 levels
+     - Transistors, 11 levels
+     - Limit
+   * - typical
+     - 0.00060 %
+     - 0.00046 %
+     - 0.05 %
+   * - slow
+     - 0.00030 %
+     - 0.00033 %
+     - 0.05 %
+   * - fast
+     - 0.00062 %
+     - 0.00053 %
+     - 0.05 %

@@ -670,11 +670,39 @@ state changes is thus what the model reads from its block run, and a
 settling-only model would have missed the shift by 0.015 %, near the
 0.02 % limit of model_agreement.
 
+6.9 Flicker noise of the op-amps
+--------------------------------
+
+The .noise estimate on a held state at typical (make noise, commit 5af94bf)
+gave 27.8 uV rms input-referred over 0.1 Hz to 1 kHz, 27.4 uV of it from the
+op-amps. The input pairs (40/1 um) give 22.5 uV, the fold sinks 12.2 uV and
+the mirrors 9.8 uV. One 40/1 um sg13_hv_pmos at 79 uA alone showed
+6.0 uV/rtHz at 1 Hz gate-referred in the kit's models, so this is the
+models' flicker level and not a wiring fault. The ring's rotation does not
+chop the op-amps. The specification sets no noise limit, and the figure is
+given in the datasheet as an estimate.
+
+6.10 Error area of the schematic ring
+-------------------------------------
+
+With the schematic ring the error area of a state change is +0.35 ns times
+the output at typical (make temperature, 27 C), and with the extracted ring
+-0.30 ns (signoff sim model at typical). The ring's parasitic capacitance
+thus reverses the sign of the kick, and both are well inside the 1.6 ns
+budget. The records outside CI run on the schematic ring.
+
+6.11 Settling left in the linearity transient
+---------------------------------------------
+
+The cubic fit of each state's 11 linearity levels leaves +1.0 to +1.7 uV at
+-50 mV and -1.7 to -3.0 uV at -40 mV in every state at typical, the two
+levels that follow the state change and the return from +50 mV. Settling
+there is not complete within the 5 us step, which is why the model's
+nonlinearity (0.00060 %) reads above that of the transistor levels
+(0.00046 %). Both are about a hundredth of the 0.05 % limit.
+
 7 Open
 ======
 
-No transistor row of the specification is open. The model, the self-checking
-sequencer bench, the sequencer's OpenROAD flow and the datasheet are not
-built yet, and the run-time budget of 5.4 is not met. Each is in the pending
-list.
-
+No row of the specification is open. The run-time budget of 5.4 is not
+met and stays in the pending list with its measured figures.
