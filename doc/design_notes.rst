@@ -697,9 +697,10 @@ budget. The records outside CI run on the schematic ring.
 The cubic fit of each state's 11 linearity levels leaves +1.0 to +1.7 uV at
 -50 mV and -1.7 to -3.0 uV at -40 mV in every state at typical, the two
 levels that follow the state change and the return from +50 mV. Settling
-there is not complete within the 5 us step, which is why the model's
-nonlinearity (0.00060 %) reads above that of the transistor levels
-(0.00046 %). Both are about a hundredth of the 0.05 % limit.
+there is likely not complete within the 5 us step, and this is the likely
+reason why the model's nonlinearity (0.00060 %) reads above that of the
+transistor levels (0.00046 %). Both are about a hundredth of the 0.05 %
+limit.
 
 7 Open
 ======
