@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from the signoff run of commit ec49e4a.
+.. Written by scripts/datasheet.py from the signoff run of commit e51038d.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@
    * - held_vs_rotating
      - Mean of the eight held-state gains against the rotating average
      - -0.03 to 0.03 %
-     - 0.00098 / 0.00098
-     - 0.00164 / 0.00188
-     - 0.00126 / 0.00127
+     - 0.00139 / 0.00143
+     - 0.00188 / 0.00189
+     - 0.0015 / 0.00151
      - transistors, ring extracted
      - met
    * - supply_current
@@ -71,7 +71,7 @@
    * - held_sigma
      - Sigma of the mean held-state gain over mismatch, no trim
      - at most 0.03 %
-     - 0.00037883
+     - 0.0003828
      - 
      - 
      - transistors, ring extracted
@@ -111,19 +111,19 @@
    * - model_agreement
      - Model average gain against the transistors
      - -0.02 to 0.02 %
-     - 
-     - 
-     - 
+     - -0.00055 / -0.0005
+     - -0.00016 / -0.00038
+     - -0.00037 / -0.00029
      - model against transistors, ring extracted
-     - not measured
+     - met
    * - logic_bench
      - Sequencer bench failures around the model
      - at most 0
-     - 
+     - 0
      - 
      - 
      - RTL in Icarus
-     - not measured
+     - met
    * - logic_reset
      - Unknown sequencer outputs after reset
      - at most 0
@@ -135,27 +135,27 @@
    * - flow_setup
      - Sequencer setup slack at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 
+     - 998.69
      - 
      - 
      - OpenROAD flow
-     - not measured
+     - met
    * - flow_hold
      - Sequencer hold slack at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 
+     - 0.096334
      - 
      - 
      - OpenROAD flow
-     - not measured
+     - met
    * - flow_route
      - Violations left after the sequencer is routed
      - at most 0
-     - 
+     - 0
      - 
      - 
      - OpenROAD flow
-     - not measured
+     - met
    * - rotation
      - Clock periods in the gain windows whose ring state is not the next one
      - at most 0
@@ -183,19 +183,19 @@
    * - model_tau
      - Closed-loop settling time constant after a bridge reversal
      - at most 430 ns
-     - 
-     - 
-     - 
-     - not run
-     - not run
+     - 255.16
+     - 299.89
+     - 212.62
+     - transistors, ring extracted
+     - met
    * - model_area
      - Error area of one state change, in ns times the output
      - -1.6 to 1.6 ns
-     - 
-     - 
-     - 
-     - not run
-     - not run
+     - -0.3022
+     - -0.318
+     - -0.2922
+     - transistors, ring extracted
+     - met
    * - startup_branch
      - Start-up branch current at the end of the start-up run, of the bias
      - at most 1 %
@@ -274,7 +274,7 @@
      - 0
      - 0
      - 0
-     - transistors, schematic
+     - gate netlist, transistors
      - met
    * - gate_netlist
      - Output bits, over all checks, where the gate netlist in Icarus differs from the RTL
@@ -287,11 +287,11 @@
    * - gate_reset
      - Unknown outputs of the gate netlist in Icarus after reset
      - at most 0
-     - 
+     - 0
      - 
      - 
      - gate netlist in Icarus
-     - not run
+     - met
    * - idd_by_corner
      - Analog supply current at each corner
      - reported uA
@@ -303,7 +303,7 @@
    * - spread_ratio
      - State sigma over held-mean sigma, stretch
      - at least 10
-     - 525.03
+     - 519.58
      - 
      - 
      - transistors, ring extracted

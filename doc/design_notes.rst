@@ -396,10 +396,10 @@ transient, against 1669 s.
 
 The plan's run-time section asks for at most 180 CPU-minutes for the whole
 of make test and at most 15 for any one bench run. Neither is met. The whole
-.ci/run of commit ec49e4a took 333 CPU-minutes and 65 minutes of wall time
-on eight cores, and one gain run took 23 to 28 CPU-minutes. The other
-measured figures are in the README. The savings below were taken in order,
-each measured.
+.ci/run of commit e51038d took 353 CPU-minutes and 62 minutes of wall time
+on eight cores, and one gain run took 24 to 26 CPU-minutes (README, Run
+time). The run of ec49e4a, before the model, the flow and the sequencer
+bench, took 333. The savings below were taken in order, each measured.
 
 .. list-table::
    :header-rows: 1
@@ -441,16 +441,23 @@ each measured.
        1e-4 for the simulator's share of the gain budget
 
 The cost is set by the number of time points at each state change, about
-230 to 250 in the first 30 ns while twelve switch drivers flip, at 70 to 85
-ms of CPU for each point with about 1,400 PSP devices. A rotating transient
-has 38 state changes, so it takes 1,160 to 1,300 s at every corner with the
-extracted ring, against the plan's 620 s, which was scaled from slices of
-the schematic. Each gain run adds 230 to 420 s for its held states, so the
-gain bench alone took 149 CPU-minutes for its six runs in that CI run. The
-held bench took 97 for its 20 samples (two of them repeated once at a
-tighter reltol) and seq_gates 30 for its three corners. The run-time budget therefore stays open in the pending
-list (cpu_budget). CI still finishes on this machine's eight cores within
-its 120 minutes, but would not on two cores.
+230 to 300 while twelve switch drivers flip, at 70 to 85 ms of CPU for each
+point with about 1,500 PSP devices. A rotating transient has 38 state
+changes, so it takes 1,220 to 1,320 s at every corner with the extracted
+ring, against the plan's 620 s, which was scaled from slices of the
+schematic. Each gain run adds 200 to 225 s for its held states.
+
+The budget is out of reach for this design. The specification asks for the
+gain over two rotations at both polarities at every corner and for 20
+mismatch samples, so the six gain runs and the 20 held runs alone take
+6 x 1,490 s and 20 x 250 s of CPU, about 230 minutes, before any other
+bench. The device count is set by the specification's 48 repeated driver
+cells and the plan's 50 kit buffers, and the points at each state change
+by the drivers' break-before-make edges at the reltol of 1e-4 that the plan
+gives the simulator's share of the gain budget. The run-time budget
+therefore stays printed as unmet in the pending list (cpu_budget), with the
+figures of the run of e51038d. CI still finishes on this machine's eight
+cores within its 120 minutes, but would not on two cores.
 
 5.5 Corner crossings
 --------------------

@@ -58,6 +58,8 @@ def source(run, row):
         return "OpenROAD flow"
     if bench == "ring":
         return "ring extracted, alone"
+    if bench == "seq_gates":
+        return "gate netlist, transistors"
     folders = [os.path.join(run, "spec", bench, name)
                for name in sorted(os.listdir(os.path.join(run, "spec", bench)))] \
         if os.path.isdir(os.path.join(run, "spec", bench)) else []
