@@ -212,10 +212,11 @@ state line.
      - within 0.2 %, and within 0.03 % of the rotating average
    * - Any one held-state gain
      - 7.000
-     - within 1.0 % (five times the 0.2 % sigma of one state)
+     - within 1.0 %, five times the sigma of one state over mismatch
+       (row state_sigma, 0.20 %)
    * - Per-state spread
      - about 0.2 %
-     - at most 0.6 %
+     - at most 0.6 %, three times that sigma
    * - Input-referred offset
      - a few uV
      - reported, removed by the converter's calibration
