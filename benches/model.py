@@ -115,25 +115,30 @@ def write_parameters(path, values, polarity):
 # ------------------------------------------------------------------------------
 
 
-def model_gain(root, folder, params, polarity, in_high, in_low):
-    """Average gain of the model over two rotations, from in_high to in_low."""
-    binary = os.path.join(folder, "model_tb.vvp")
-    sources = [os.path.join(root, "benches", "logic", "model_tb.sv"),
+def run_model(root, folder, bench, params, polarity, arguments):
+    """Compile one model testbench with the model and run it; returns its output."""
+    binary = os.path.join(folder, bench + ".vvp")
+    sources = [os.path.join(root, "benches", "logic", bench + ".sv"),
                os.path.join(root, "rtl", "vitora_model.sv"),
                os.path.join(root, "rtl", "vitora_seq.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
-        raise measure.MeasureError(f"iverilog failed on the model:\n{compiled.stderr}")
-    arguments = [f"+model_params={params}", f"+vin_high={in_high:.12e}", f"+vin_low={in_low:.12e}"]
-    if polarity:
-        arguments.append("+pol")
+        raise measure.MeasureError(f"iverilog failed on {bench}:\n{compiled.stderr}")
+    arguments = [f"+model_params={params}"] + arguments + (["+pol"] if polarity else [])
     result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True)
-    with open(os.path.join(folder, "model_tb.log"), "w") as handle:
+    with open(os.path.join(folder, bench + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise measure.MeasureError("the model run failed, see model_tb.log")
-    found = re.findall(rf"^model_gain = ({measure.NUMBER})$", result.stdout, re.M)
+        raise measure.MeasureError(f"the model run {bench} failed, see {bench}.log")
+    return result.stdout
+
+
+def model_gain(root, folder, params, polarity, in_high, in_low):
+    """Average gain of the model over two rotations, from in_high to in_low."""
+    output = run_model(root, folder, "model_tb", params, polarity,
+                       [f"+vin_high={in_high:.12e}", f"+vin_low={in_low:.12e}"])
+    found = re.findall(rf"^model_gain = ({measure.NUMBER})$", output, re.M)
     if len(found) != 1:
         raise measure.MeasureError(f"the model printed its gain {len(found)} times")
     return float(found[0])
@@ -145,25 +150,11 @@ def model_transfer(root, folder, params, polarity, first, step, points):
     The inputs are first + k step; returns the inputs as the model saw them
     and its outputs.
     """
-    binary = os.path.join(folder, "model_sweep_tb.vvp")
-    sources = [os.path.join(root, "benches", "logic", "model_sweep_tb.sv"),
-               os.path.join(root, "rtl", "vitora_model.sv"),
-               os.path.join(root, "rtl", "vitora_seq.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources,
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise measure.MeasureError(f"iverilog failed on the model:\n{compiled.stderr}")
-    arguments = [f"+model_params={params}", f"+vin_first={first:.12e}", f"+vin_step={step:.12e}",
-                 f"+points={points}"]
-    if polarity:
-        arguments.append("+pol")
-    result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True)
-    with open(os.path.join(folder, "model_sweep_tb.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise measure.MeasureError("the model sweep failed, see model_sweep_tb.log")
+    output = run_model(root, folder, "model_sweep_tb", params, polarity,
+                       [f"+vin_first={first:.12e}", f"+vin_step={step:.12e}",
+                        f"+points={points}"])
     found = re.findall(rf"^model_point (\d+) ({measure.NUMBER}) ({measure.NUMBER})$",
-                       result.stdout, re.M)
+                       output, re.M)
     if [int(index) for index, _, _ in found] != list(range(points)):
         raise measure.MeasureError(f"the model sweep printed {len(found)} of {points} points")
     return [float(vin) for _, vin, _ in found], [float(vavg) for _, _, vavg in found]
