@@ -22,6 +22,7 @@ import ngspice  # noqa: E402
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CONFIG = "signoff/vitora.toml"
+CELLS = ["vitora_bias", "vitora_opamp", "vitora_swdrv", "vitora_ring", "vitora_polmux"]
 
 
 def spice_options(root):
@@ -41,6 +42,16 @@ def corner(process, temp, vdd, vddl, passives, options):
             f".temp {temp}",
             f".param vdd={vdd}",
             f".param vddl={vddl}"]
+
+
+def write_cells(root, folder, name="cells.spice"):
+    """The schematic leaf cells in one netlist in folder; returns its path."""
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        for cell in CELLS:
+            with open(os.path.join(root, "spice", cell + ".sp")) as source:
+                handle.write(source.read() + "\n")
+    return path
 
 
 def header(process, temp, vdd, vddl, passives, options):

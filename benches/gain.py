@@ -156,8 +156,12 @@ def rotating(data, vddl, late=0):
             "rotation_errors": errors, "signs": signs}
 
 
-def report(held_values, data, vddl, polarity, extracted=False, model_gain=None):
-    """The figures of one gain run, as printed lines."""
+def report(held_values, data, vddl, polarity, extracted=False, model=None):
+    """The figures of one gain run, as printed lines.
+
+    model, when given, returns the model's gain between the two window
+    inputs of this run.
+    """
     expected = -7.0 if polarity else 7.0
     result = rotating(data, vddl)
     late = rotating(data, vddl, 1)
@@ -172,7 +176,8 @@ def report(held_values, data, vddl, polarity, extracted=False, model_gain=None):
               f"gain_err_pct = {error:.5f}"]
     if extracted:
         lines.append(f"extracted_err_pct = {error:.5f}")
-    if model_gain is not None:
+    if model is not None:
+        model_gain = model(result["in_p"], result["in_n"])
         lines += [f"model_gain = {model_gain:.7f}",
                   f"model_err_pct = {measure.error_pct(model_gain, gain):.5f}"]
     lines += [f"idd_ua = {result['idd'] * 1e6:.2f}",
@@ -224,18 +229,18 @@ def main(argv=None):
             folder, "rotating",
             lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
         extracted = ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"])
-        source = ngspice.ring_source(os.environ["SIGNOFF_NETLIST"])
+        source = ngspice.ring_source(extracted)
 
         # the model, with parameters from the held states of this run
-        gain_of_model = None
+        run_model = None
         if held_values is not None:
-            values = model.parameters(os.path.join(folder, "held.data"))
             params = os.path.join(folder, "model.params")
-            model.write_parameters(params, values, polarity)
-            inputs = rotating(data, vddl)
-            gain_of_model = model.model_gain(root, folder, params, polarity,
-                                             inputs["in_p"], inputs["in_n"])
-        lines = report(held_values, data, vddl, polarity, extracted, gain_of_model)
+            model.write_parameters(params, model.parameters(os.path.join(folder, "held.data")),
+                                   polarity)
+
+            def run_model(in_high, in_low):
+                return model.model_gain(root, folder, params, polarity, in_high, in_low)
+        lines = report(held_values, data, vddl, polarity, extracted, run_model)
     except measure.MeasureError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1

@@ -41,25 +41,25 @@ def run(folder, polarity):
     return held_gains(os.path.join(folder, "held.data")), cpu, repeats
 
 
-def held_gains(path, timing=None):
-    """The eight gains, each from the two levels of its state.
+def state_levels(wave, timing=None):
+    """The two (output, input) levels of each held state, in time order.
 
     Each level is read where it ends, which is a breakpoint of the deck's
     sources, so the solver has a settled point there. A window average
     would take in the straight line to an earlier point up to 1 us before.
     """
     first, hold = timing or deck_timing()
-    wave = measure.read_wrdata(path, ["vo", "vi"])
     t = wave["time"]
-    gains = []
-    for state in range(8):
-        levels = []
-        for end in (first + hold * (state + 0.5), first + hold * (state + 1)):
-            levels.append((measure.value_at(t, wave["vo"], end),
-                           measure.value_at(t, wave["vi"], end)))
-        (out_high, in_high), (out_low, in_low) = levels
-        gains.append(measure.slope(out_high, in_high, out_low, in_low))
-    return gains
+    return [[(measure.value_at(t, wave["vo"], end), measure.value_at(t, wave["vi"], end))
+             for end in (first + hold * (state + 0.5), first + hold * (state + 1))]
+            for state in range(8)]
+
+
+def held_gains(path, timing=None):
+    """The eight gains, each the slope between the two levels of its state."""
+    wave = measure.read_wrdata(path, ["vo", "vi"])
+    return [measure.slope(out_a, in_a, out_b, in_b)
+            for (out_a, in_a), (out_b, in_b) in state_levels(wave, timing)]
 
 
 def mean(gains):
@@ -89,7 +89,7 @@ def main(argv=None):
             raise measure.MeasureError(f"unknown arguments {' '.join(argv)}")
         ngspice.write_spiceinit(folder, root)
         gains, cpu, repeats = run(folder, polarity)
-        print(ngspice.ring_source(os.environ["SIGNOFF_NETLIST"]))
+        print(ngspice.ring_source(ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"])))
         print("\n".join(report(gains, expected)))
     except measure.MeasureError as error:
         print(f"held: {error}", file=sys.stderr)

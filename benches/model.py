@@ -31,8 +31,9 @@ TAIL_START = 400e-9
 # ------------------------------------------------------------------------------
 
 
-def integral(t, y, start, stop):
-    return measure.window_average(t, y, start, stop) * (stop - start)
+def settling_area(t, y, start, stop, settled):
+    """Integral of y less its settled value over [start, stop]."""
+    return (measure.window_average(t, y, start, stop) - settled) * (stop - start)
 
 
 def parameters(path, timing=None):
@@ -46,13 +47,8 @@ def parameters(path, timing=None):
     wave = measure.read_wrdata(path, ["vo", "vi"])
     t, vo, vi = wave["time"], wave["vo"], wave["vi"]
 
-    def level(at):
-        return measure.value_at(t, vo, at), measure.value_at(t, vi, at)
-
     gains, offsets = [], []
-    for state in range(STATES):
-        (out_a, in_a) = level(first + hold * (state + 0.5))
-        (out_b, in_b) = level(first + hold * (state + 1))
+    for (out_a, in_a), (out_b, in_b) in held.state_levels(wave, (first, hold)):
         gain = measure.slope(out_a, in_a, out_b, in_b)
         gains.append(gain)
         offsets.append(out_a - gain * in_a)
@@ -66,8 +62,7 @@ def parameters(path, timing=None):
         start_value = measure.value_at(t, vo, reversal + TAIL_START) - settled
         if start_value == 0:
             raise measure.MeasureError(f"no settling tail after the reversal in state {state}")
-        tail = integral(t, [value - settled for value in vo], reversal + TAIL_START, end)
-        taus.append(tail / start_value)
+        taus.append(settling_area(t, vo, reversal + TAIL_START, end, settled) / start_value)
     taus.sort()
     tau = (taus[3] + taus[4]) / 2
     if not tau > 0:
@@ -80,7 +75,7 @@ def parameters(path, timing=None):
         end = first + hold * (state + 0.5)
         settled = measure.value_at(t, vo, end)
         before = measure.value_at(t, vo, change) - settled
-        area = integral(t, [value - settled for value in vo], change, end) - tau * before
+        area = settling_area(t, vo, change, end, settled) - tau * before
         changes.append((measure.value_at(t, vi, change), area))
     high = [area for level_in, area in changes if level_in > 0]
     low = [area for level_in, area in changes if level_in < 0]
@@ -90,8 +85,7 @@ def parameters(path, timing=None):
     in_low = sum(level_in for level_in, _ in changes if level_in < 0) / len(low)
     area = measure.slope(sum(high) / len(high), in_high, sum(low) / len(low), in_low)
 
-    return {"gains": gains, "offsets": offsets, "tau": tau, "area": area,
-            "change_areas": [area_one for _, area_one in changes]}
+    return {"gains": gains, "offsets": offsets, "tau": tau, "area": area}
 
 
 def write_parameters(path, values, polarity):
@@ -190,7 +184,7 @@ def main():
         write_parameters(params, values, polarity)
         in_high, in_low = 0.04, -0.04
         gain = model_gain(root, folder, params, polarity, in_high, in_low)
-        source = ngspice.ring_source(os.environ["SIGNOFF_NETLIST"])
+        source = ngspice.ring_source(ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"]))
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -43,10 +43,9 @@ def ring_extracted(netlist):
     return bool(re.search(EXTRACTED, text, re.M))
 
 
-def ring_source(netlist):
+def ring_source(extracted):
     """The source line that a bench prints above its figures."""
-    ring = "extracted by Magic" if ring_extracted(netlist) else "schematic"
-    return f"source: transistors, ring {ring}"
+    return f"source: transistors, ring {'extracted by Magic' if extracted else 'schematic'}"
 
 
 def write_spiceinit(folder, root):

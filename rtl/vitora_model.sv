@@ -137,8 +137,6 @@ module vitora_model (
     real    mark_time;
     int     state;
     int     rotations;
-    logic   was_pols;
-    logic   was_polx;
 
     function automatic real input_seen(real v, logic straight, logic crossed);
         real sign;
@@ -199,8 +197,8 @@ module vitora_model (
             vavg      = 0.0;
         end
 
+        settle_to(held_value(next_state, u));
         if (next_state != state) begin
-            settle_to(held_value(next_state, u));
             if (state >= 0)
                 deviation += area * u / tau;
 
@@ -217,8 +215,6 @@ module vitora_model (
                 end
             end
             state = next_state;
-        end else begin
-            settle_to(held_value(state, u));
         end
         vout = target + deviation;
     end

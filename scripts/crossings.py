@@ -20,8 +20,10 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from crossing import write_cells  # noqa: E402
+
 CONFIG = "signoff/vitora.toml"
-CELLS = ["vitora_bias", "vitora_opamp", "vitora_swdrv", "vitora_ring", "vitora_polmux"]
 
 # ------------------------------------------------------------------------------
 # Crossings and benches
@@ -105,17 +107,6 @@ def judge(row, figures):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-
-def write_netlist(folder):
-    path = os.path.join(folder, "cells.sp")
-    parts = []
-    for cell in CELLS:
-        with open(os.path.join(ROOT, "spice", cell + ".sp")) as handle:
-            parts.append(handle.read())
-    with open(path, "w") as handle:
-        handle.write("\n".join(parts))
-    return path
 
 
 def run(crossing, bench, netlist, out):
@@ -225,7 +216,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     os.makedirs(args.out, exist_ok=True)
-    netlist = write_netlist(args.out)
+    netlist = write_cells(ROOT, args.out, "cells.sp")
     rows = load_rows()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"

@@ -18,7 +18,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import crossing  # noqa: E402
 import measure  # noqa: E402
 
-BLOCKS = ["vitora_bias", "vitora_opamp", "vitora_swdrv", "vitora_ring", "vitora_polmux"]
 LIMITS = os.path.join(ROOT, "signoff", "vitora.limits.toml")
 OUT = os.path.join(ROOT, "build", "records")
 
@@ -58,11 +57,7 @@ def prepare(folder, process, temp, vdd, vddl, passives, polarity=0):
     lines = crossing.corner(process, temp, vdd, vddl, passives, crossing.spice_options(ROOT))
     with open(header, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    netlist = os.path.join(folder, "cells.spice")
-    with open(netlist, "w") as handle:
-        for block in BLOCKS:
-            with open(os.path.join(ROOT, "spice", block + ".sp")) as source:
-                handle.write(source.read() + "\n")
+    netlist = crossing.write_cells(ROOT, folder)
     return dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header,
                 SIGNOFF_NETLIST=netlist, SIGNOFF_POLARITY=str(polarity),
                 SIGNOFF_VDD=str(vdd), SIGNOFF_VDDL=str(vddl), SIGNOFF_TEMP=str(temp))

@@ -17,7 +17,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import crossing  # noqa: E402
 import measure  # noqa: E402
 
-BLOCKS = ["vitora_bias", "vitora_opamp", "vitora_swdrv", "vitora_ring", "vitora_polmux"]
 VDD = 3.3
 VDDL = 1.2
 TEMP = 27
@@ -31,15 +30,6 @@ def header(folder):
     return path
 
 
-def netlist(folder):
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w") as handle:
-        for block in BLOCKS:
-            with open(os.path.join(ROOT, "spice", block + ".sp")) as source:
-                handle.write(source.read() + "\n")
-    return path
-
-
 def main():
     base = os.path.join(ROOT, "build", "typical")
     runs = {}
@@ -47,7 +37,7 @@ def main():
         folder = os.path.join(base, f"polarity_{polarity}")
         os.makedirs(folder, exist_ok=True)
         env = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header(folder),
-                   SIGNOFF_NETLIST=netlist(folder), SIGNOFF_CORNER="typical",
+                   SIGNOFF_NETLIST=crossing.write_cells(ROOT, folder), SIGNOFF_CORNER="typical",
                    SIGNOFF_VDD=str(VDD), SIGNOFF_VDDL=str(VDDL), SIGNOFF_TEMP=str(TEMP),
                    SIGNOFF_POLARITY=str(polarity))
         log = open(os.path.join(folder, "gain.log"), "w")
