@@ -107,6 +107,8 @@ II2      0       inode2   dc 0 ac 0
 * Margins over states, levels and loops
 * ------------------------------------------------------------------------------
 
+.option klu
+
 .control
 set noaskquit
 set wr_singlescale

@@ -137,6 +137,8 @@ VSL   sinn ssense 0
 * Analyses
 * ------------------------------------------------------------------------------
 
+.option klu
+
 .control
 set noaskquit
 * idd takes in the reference current drawn through ibias

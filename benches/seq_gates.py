@@ -185,6 +185,8 @@ def deck(vddl, data):
         "",
         f"Xdut {' '.join(PINS)} {' '.join(OUTPUTS)} vddl 0 vitora_seq",
         "",
+        ".option klu",
+        "",
         # The project's reltol of 1e-4 stays, although only logic levels are
         # compared: at 1e-3 the fast run stopped at a clock edge with
         # 'timestep too small'.

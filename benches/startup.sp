@@ -119,6 +119,7 @@ XSWE  ctl_e vddl_e vdda_e 0 switch_set
 * ends that. It adds about 0.1 nA to idd_off_ua and changes the row figures
 * only in their last digits.
 .option rshunt=1e12
+.option klu
 
 .control
 

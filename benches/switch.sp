@@ -76,6 +76,8 @@ RBN   outn mid 10G
 * Run and figures
 * ------------------------------------------------------------------------------
 
+.option klu
+
 .control
 save v(vdda) v(vddl) v(clk) v(gate_a) v(gateb_a) v(gate_b) v(gateb_b) i(vdda)
 tran 20n 42u

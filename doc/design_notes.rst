@@ -439,6 +439,33 @@ bench, took 333. The savings below were taken in order, each measured.
      - 200 s against 248 s, the held gains 3e-6 lower and the time
        constant 248 ns against 255 ns; not taken, since the plan sets
        1e-4 for the simulator's share of the gain budget
+   * - The gain transient's logic pins driven through 50 ohm instead of
+       kit buffers, since they reach only the co-simulated sequencer and
+       the bias-enable driver
+     - On 0 to 75 us of the typical rotating transient of e51038d, 6,603
+       Newton iterations against 7,899 (0.84). A period with a state change
+       took 281 time points instead of 334, and a clock edge alone 20
+       instead of 44 to 46
+   * - itl4 raised to 30, and gear of order 3, on that slice
+     - The same 7,899 iterations. No time point reaches the iteration
+       limit, and the 26 % of points that are rejected fail on truncation
+       error
+   * - The sequencer's output bridges with 0.2 ns and 3 ns edges instead
+       of 1 ns
+     - 6,581 and 6,711 iterations against 6,603, no saving
+   * - The held transient powered up with vddl first, with vdda first, or
+       with 0.2 us ramps
+     - On its first 20 us, 1,294, 1,453 and 1,273 time points against
+       1,280, no saving
+   * - KLU in the seq_gates, loop, startup, switch and opamp benches
+     - seq_gates at slow 381 s against 934 s with the same 7,183 time
+       points, and at typical 370 s against 390 s. The loop bench at slow
+       228 s against 287 s with the same printed figures. Startup, switch
+       and opamp printed the same figures at slow
+   * - Estimated wire loads on the bias-enable and polarity gate nets,
+       which had none
+     - Held sample 13 of e51038d, whose first attempt stopped at 1.70 us
+       on xdut.bias_enb, ran through its first 5 us
 
 The cost is set by the number of time points at each state change, about
 230 to 300 while twelve switch drivers flip, at 70 to 85 ms of CPU for each

@@ -114,4 +114,12 @@ Cw_s2    s2    vss  10f
 Cw_a1    a1    vss  20f
 Cw_a2    a2    vss  20f
 
+* Driver outputs to the bias enable and the polarity multiplexer's gates
+Cw_ben   bias_en   vss  5f
+Cw_benb  bias_enb  vss  5f
+Cw_gs    gs        vss  10f
+Cw_bs    bs        vss  10f
+Cw_gx    gx        vss  10f
+Cw_bx    bx        vss  10f
+
 .ends vitora_core
