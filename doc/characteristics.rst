@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from the signoff run of commit e51038d.
+.. Written by scripts/datasheet.py from the signoff run of commit f6111d3.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@
    * - held_vs_rotating
      - Mean of the eight held-state gains against the rotating average
      - -0.03 to 0.03 %
-     - 0.00139 / 0.00143
-     - 0.00188 / 0.00189
-     - 0.0015 / 0.00151
+     - 0.00142 / 0.00144
+     - 0.00188 / 0.00203
+     - 0.0015 / 0.00152
      - transistors, ring extracted
      - met
    * - supply_current
@@ -56,7 +56,7 @@
      - Input-referred offset before calibration, reported only
      - reported
      - 1.54 / -1.54
-     - 1.21 / -1.21
+     - 1.21 / -1.22
      - 1.72 / -1.72
      - transistors, ring extracted
      - measured (stretch)
@@ -71,7 +71,7 @@
    * - held_sigma
      - Sigma of the mean held-state gain over mismatch, no trim
      - at most 0.03 %
-     - 0.0003828
+     - 0.00041059
      - 
      - 
      - transistors, ring extracted
@@ -79,7 +79,7 @@
    * - state_sigma
      - Sigma of one held-state gain over mismatch
      - reported
-     - 0.1989
+     - 0.19885
      - 
      - 
      - transistors, ring extracted
@@ -88,7 +88,7 @@
      - Nonlinearity of the averaged transfer over +-50 mV, of full scale
      - at most 0.05 %
      - 0.00043
-     - 0.00029
+     - 0.00036
      - 0.00055
      - transistors, ring extracted
      - met
@@ -111,8 +111,8 @@
    * - model_agreement
      - Model average gain against the transistors
      - -0.02 to 0.02 %
-     - -0.00055 / -0.0005
-     - -0.00016 / -0.00038
+     - -0.00052 / -0.00049
+     - -0.00015 / -0.00027
      - -0.00037 / -0.00029
      - model against transistors, ring extracted
      - met
@@ -183,16 +183,16 @@
    * - model_tau
      - Closed-loop settling time constant after a bridge reversal
      - at most 430 ns
-     - 255.16
-     - 299.89
-     - 212.62
+     - 255.61
+     - 299.08
+     - 213.07
      - transistors, ring extracted
      - met
    * - model_area
      - Error area of one state change, in ns times the output
      - -1.6 to 1.6 ns
-     - -0.3022
-     - -0.318
+     - -0.3023
+     - -0.3179
      - -0.2922
      - transistors, ring extracted
      - met
@@ -231,7 +231,7 @@
    * - switch_dead_time_min
      - Shortest dead time between one switch opening and the next closing
      - at least 10 ns
-     - 20.13
+     - 20.134
      - 23.66
      - 17.768
      - transistors, schematic
@@ -263,7 +263,7 @@
    * - switch_sf_dead_time_max
      - Longest dead time at sf, -40 C, 3.6 V, vddl 1.08 V
      - at most 30 ns
-     - 19.333
+     - 19.331
      - 
      - 
      - transistors, schematic
@@ -303,7 +303,7 @@
    * - spread_ratio
      - State sigma over held-mean sigma, stretch
      - at least 10
-     - 519.58
+     - 484.31
      - 
      - 
      - transistors, ring extracted

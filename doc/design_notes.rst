@@ -396,10 +396,11 @@ transient, against 1669 s.
 
 The plan's run-time section asks for at most 180 CPU-minutes for the whole
 of make test and at most 15 for any one bench run. Neither is met. The whole
-.ci/run of commit e51038d took 353 CPU-minutes and 62 minutes of wall time
-on eight cores, and one gain run took 24 to 26 CPU-minutes (README, Run
-time). The run of ec49e4a, before the model, the flow and the sequencer
-bench, took 333. The savings below were taken in order, each measured.
+.ci/run of commit f6111d3 took 318 CPU-minutes and 48 minutes of wall time
+on eight cores, and one gain run took 22 to 27 CPU-minutes (README, Run
+time). The run of e51038d took 353, and that of ec49e4a, before the model,
+the flow and the sequencer bench, 333. The savings below were taken in
+order, each measured.
 
 .. list-table::
    :header-rows: 1
@@ -470,25 +471,30 @@ bench, took 333. The savings below were taken in order, each measured.
    * - Estimated wire loads on the bias-enable and polarity gate nets,
        which had none
      - Held sample 13 of e51038d, whose first attempt stopped at 1.70 us
-       on xdut.bias_enb, ran through its first 5 us
+       on xdut.bias_enb, ran through its first 5 us. In the run of f6111d3
+       one of the 20 held samples and the held states of one gain run were
+       still repeated once
 
 The cost is set by the number of time points at each state change, about
 230 to 300 while twelve switch drivers flip, at 70 to 85 ms of CPU for each
 point with about 1,500 PSP devices. A rotating transient has 38 state
-changes, so it takes 1,220 to 1,320 s at every corner with the extracted
-ring, against the plan's 620 s, which was scaled from slices of the
-schematic. Each gain run adds 200 to 225 s for its held states.
+changes, so it takes 1,180 to 1,340 s at every corner with the extracted
+ring (run of f6111d3), against the plan's 620 s, which was scaled from
+slices of the schematic. Each gain run adds 150 to 260 s for its held
+states. Between the runs of e51038d and f6111d3 KLU took the seq_gates
+bench from 29 to 16 CPU-minutes and the loop bench from 14 to 11, and the
+whole run went from 353 to 318.
 
 The budget is out of reach for this design. The specification asks for the
 gain over two rotations at both polarities at every corner and for 20
 mismatch samples, so the six gain runs and the 20 held runs alone take
-6 x 1,490 s and 20 x 250 s of CPU, about 230 minutes, before any other
+6 x 1,460 s and 20 x 265 s of CPU, about 234 minutes, before any other
 bench. The device count is set by the specification's 48 repeated driver
 cells and the plan's 50 kit buffers, and the points at each state change
 by the drivers' break-before-make edges at the reltol of 1e-4 that the plan
 gives the simulator's share of the gain budget. The run-time budget
 therefore stays printed as unmet in the pending list (cpu_budget), with the
-figures of the run of e51038d. CI still finishes on this machine's eight
+figures of the run of f6111d3. CI still finishes on this machine's eight
 cores within its 120 minutes, but would not on two cores.
 
 5.5 Corner crossings

@@ -44,23 +44,23 @@ report calls every figure of this configuration a schematic one, so the
 column is read from the netlist of each run instead.
 
 <!-- results: written by scripts/datasheet.py -->
-Figures of the signoff run of commit e51038d; polarity 0 / 1 where a row has both.
+Figures of the signoff run of commit f6111d3; polarity 0 / 1 where a row has both.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical | -0.2 to 0.2 % | -0.00357 / -0.00358 |  |  | transistors, ring extracted | met |
 | gain_error | -0.2 to 0.2 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met |
 | gain_extracted | -0.2 to 0.2 % |  | -0.00398 / -0.00398 |  | transistors, ring extracted | met |
-| held_vs_rotating | -0.03 to 0.03 % | 0.00139 / 0.00143 | 0.00188 / 0.00189 | 0.0015 / 0.00151 | transistors, ring extracted | met |
+| held_vs_rotating | -0.03 to 0.03 % | 0.00142 / 0.00144 | 0.00188 / 0.00203 | 0.0015 / 0.00152 | transistors, ring extracted | met |
 | supply_current | at most 450 uA | 309.39 / 309.39 |  |  | transistors, ring extracted | met |
-| input_offset | reported | 1.54 / -1.54 | 1.21 / -1.21 | 1.72 / -1.72 | transistors, ring extracted | measured (stretch) |
+| input_offset | reported | 1.54 / -1.54 | 1.21 / -1.22 | 1.72 / -1.72 | transistors, ring extracted | measured (stretch) |
 | gain_error_tight | -0.05 to 0.05 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met (stretch) |
-| held_sigma | at most 0.03 % | 0.0003828 |  |  | transistors, ring extracted | met |
-| state_sigma | reported | 0.1989 |  |  | transistors, ring extracted | measured (stretch) |
-| linearity | at most 0.05 % | 0.00043 | 0.00029 | 0.00055 | transistors, ring extracted | met |
+| held_sigma | at most 0.03 % | 0.00041059 |  |  | transistors, ring extracted | met |
+| state_sigma | reported | 0.19885 |  |  | transistors, ring extracted | measured (stretch) |
+| linearity | at most 0.05 % | 0.00043 | 0.00036 | 0.00055 | transistors, ring extracted | met |
 | phase_margin | at least 55 deg | 77.162 | 79.901 | 72.475 | transistors, ring extracted | met |
 | startup | at most 1 % | 0.0018971 | 0.0019936 | 0.002654 | transistors, schematic | met |
-| model_agreement | -0.02 to 0.02 % | -0.00055 / -0.0005 | -0.00016 / -0.00038 | -0.00037 / -0.00029 | model against transistors, ring extracted | met |
+| model_agreement | -0.02 to 0.02 % | -0.00052 / -0.00049 | -0.00015 / -0.00027 | -0.00037 / -0.00029 | model against transistors, ring extracted | met |
 | logic_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 998.69 |  |  | OpenROAD flow | met |
@@ -69,22 +69,22 @@ Figures of the signoff run of commit e51038d; polarity 0 / 1 where a row has bot
 | rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
 | rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
 | late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
-| model_tau | at most 430 ns | 255.16 | 299.89 | 212.62 | transistors, ring extracted | met |
-| model_area | -1.6 to 1.6 ns | -0.3022 | -0.318 | -0.2922 | transistors, ring extracted | met |
+| model_tau | at most 430 ns | 255.61 | 299.08 | 213.07 | transistors, ring extracted | met |
+| model_area | -1.6 to 1.6 ns | -0.3023 | -0.3179 | -0.2922 | transistors, ring extracted | met |
 | startup_branch | at most 1 % | 0.18832 | 0.03757 | 0.26364 | transistors, schematic | met |
 | startup_unpowered_bias | at most 1 % | 2.0105e-05 | 8.0483e-08 | 0.0047664 | transistors, schematic | met |
 | startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors, schematic | met |
 | switch_flip | at least 1 | 1 | 1 | 1 | transistors, schematic | met |
-| switch_dead_time_min | at least 10 ns | 20.13 | 23.66 | 17.768 | transistors, schematic | met |
+| switch_dead_time_min | at least 10 ns | 20.134 | 23.66 | 17.768 | transistors, schematic | met |
 | switch_dead_time_max | at most 30 ns | 20.14 | 23.675 | 17.78 | transistors, schematic | met |
 | switch_sf_flip | at least 1 | 1 |  |  | transistors, schematic | met |
 | switch_sf_dead_time_min | at least 10 ns | 19.32 |  |  | transistors, schematic | met |
-| switch_sf_dead_time_max | at most 30 ns | 19.333 |  |  | transistors, schematic | met |
+| switch_sf_dead_time_max | at most 30 ns | 19.331 |  |  | transistors, schematic | met |
 | seq_gates | at most 0 | 0 | 0 | 0 | gate netlist, transistors | met |
 | gate_netlist | at most 0 | 0 |  |  | gate netlist in Icarus | met |
 | gate_reset | at most 0 | 0 |  |  | gate netlist in Icarus | met |
 | idd_by_corner | reported uA | 309.39 | 231.36 | 486.45 | transistors, ring extracted | reported |
-| spread_ratio | at least 10 | 519.58 |  |  | transistors, ring extracted | recorded (stretch) |
+| spread_ratio | at least 10 | 484.31 |  |  | transistors, ring extracted | recorded (stretch) |
 | ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3397e-08 | 0.0013755 | ring extracted, alone | met |
 | ring_drc | clean | no violation |  |  | layout | met |
 | ring_lvs | match | 106 devices and 104 ports match |  |  | layout | met |
@@ -159,37 +159,38 @@ this cut).
 | Co-simulated sequencer and KLU, ten-segment clock edges | 251 s (0.40) |
 | Co-simulated sequencer and KLU, plain 2 ns clock edges | 218 s (0.35) |
 
-The whole gain runs of e51038d on the extracted ring took the CPU below
-(held_cpu_s and rotating_cpu_s as printed, both polarities). No transient
-of these gain runs was repeated at a tighter reltol. In the held bench, two
-of the 20 samples were repeated once.
+The whole gain runs of f6111d3 on the extracted ring took the CPU below
+(held_cpu_s and rotating_cpu_s as printed, both polarities). No rotating
+transient was repeated at a tighter reltol. The held states of the slow
+polarity 1 run were repeated once, and so was one of the 20 samples of the
+held bench.
 
 | Part of one gain run | Typical | Slow | Fast |
 |---|---|---|---|
-| Held states | 221, 222 s | 225, 224 s | 207, 200 s |
-| Rotating transient, 602 us | 1268, 1294 s | 1324, 1317 s | 1219, 1239 s |
+| Held states | 164, 165 s | 162, 262 s | 155, 153 s |
+| Rotating transient, 602 us | 1239, 1273 s | 1286, 1335 s | 1181, 1229 s |
 
 The whole `make test` of that commit (`/usr/bin/time bash .ci/run` in a
-fresh clone on eight cores, with an empty HOME and CI=true) took 353
-minutes (21,057 s user and 96 s system) of CPU and 62 minutes of wall time,
+fresh clone on eight cores, with an empty HOME and CI=true) took 318
+minutes (19,002 s user and 93 s system) of CPU and 48 minutes of wall time,
 and ended with exit 0, SIGNOFF PASS for vitora and for vitora_ring. The
 benches took the CPU-minutes below, summed over their run folders' times.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| gain | 6 | 157 |
-| held | 20 | 99 |
-| seq_gates | 3 | 29 |
-| loop | 3 | 14 |
+| gain | 6 | 146 |
+| held | 20 | 88 |
+| seq_gates | 3 | 16 |
 | linearity | 3 | 14 |
-| model | 3 | 12 |
-| startup | 3 | 4 |
+| loop | 3 | 11 |
+| model | 3 | 10 |
+| startup | 3 | 3 |
 | flow | 1 | 2 |
 | switch, switch_sf, sequencer | 5 | 1 |
-| faults and the ring's configuration, by difference | | 21 |
+| faults and the ring's configuration, by difference | | 27 |
 
 This is over the plan's budget of 180 CPU-minutes for the whole run and 15
-for one bench run (one gain run took 24 to 26), so CI would not finish on a
+for one bench run (one gain run took 22 to 27), so CI would not finish on a
 two-core machine within its 120 minutes. The analysis and the savings that
 were tried are in the design notes (CPU of the whole run). The budget is
 printed as unmet in signoff/pending with these figures.
