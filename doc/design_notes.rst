@@ -446,8 +446,9 @@ order, each measured.
      - On 0 to 75 us of the typical rotating transient of e51038d, 6,603
        Newton iterations against 7,899 (0.84). A period with a state change
        took 281 time points instead of 334, and a clock edge alone 20
-       instead of 44 to 46. In the whole CI run of bce0164 the rotating
-       transients took 938 to 1,070 s at typical and fast, but at slow both
+       instead of 44 to 46. In a CI run of bce0164, stopped once this was
+       seen, the rotating transients took 938 to 1,070 s at typical and
+       fast, but at slow both
        stopped with 'timestep too small' on a rising clock edge (at 289 and
        211 us, trouble reported at xbridge.top), and the polarity 1 repeat
        at reltol 5e-5 stopped again at 3.3 us. Not taken: the kit buffers
