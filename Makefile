@@ -44,15 +44,19 @@ $(SEQ): rtl/vitora_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py build/seq/vitora_seq.json rtl/vitora_seq.sv $(KIT_SPICE) $@
 
 # ------------------------------------------------------------------------------
-# Ring layout
+# Drawn cells
 # ------------------------------------------------------------------------------
 
-# The kit's PCells need KLayout's Python, which $(PYTHON_EXE) names.
-gds: setup build/gds/vitora_ring.gds
+# One script a cell in layout/. The kit's PCells need KLayout's Python, which
+# $(PYTHON_EXE) names.
+LAYOUTS := $(filter-out layout/plot_layout.py,$(wildcard layout/*.py))
+GDS     := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
-build/gds/vitora_ring.gds: layout/vitora_ring.py
+gds: setup $(GDS)
+
+build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/vitora_ring.py $@
+	$(PYTHON_EXE) $< $@
 
 # ------------------------------------------------------------------------------
 # Sequencer through the stock flow

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_ring.py   Picture of the drawn vitora ring
+# plot_layout.py   Picture of a drawn vitora cell
 # ==============================================================================
 """Render a GDS with the kit's layer colours into a PNG.
 
 Run with the KLayout Python:
-$PYTHON_EXE layout/plot_ring.py build/gds/vitora_ring.gds doc/vitora_ring_layout.png
+$PYTHON_EXE layout/plot_layout.py build/gds/vitora_ring.gds doc/vitora_ring_layout.png
 """
 
 import os
