@@ -218,7 +218,8 @@ def main(argv=None):
 
         held_values, held_cpu, held_repeats = None, 0.0, 0
         if not args.rotating:
-            held_values, held_cpu, held_repeats = held.run(folder, polarity)
+            transfers, held_cpu, held_repeats = held.run(folder, polarity)
+            held_values = [gain for gain, _ in transfers]
 
         # The run goes one period past the second window, so that the gain
         # can be taken again with that window one period further from the
@@ -228,8 +229,9 @@ def main(argv=None):
         _, cpu, repeats = ngspice.run_transient(
             folder, "rotating",
             lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
-        extracted = ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"])
-        source = ngspice.ring_source(extracted)
+        cells = ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"])
+        extracted = "vitora_ring" in cells
+        source = ngspice.source_line(cells)
 
         # the model, with parameters from the held states of this run
         run_model = None

@@ -36,9 +36,9 @@ def deck(polarity, option="", path=DECK):
 
 
 def run(folder, polarity):
-    """Run the held transient in folder; returns the gains, CPU seconds and repeats."""
+    """Run the held transient in folder; returns the transfers, CPU seconds and repeats."""
     _, cpu, repeats = ngspice.run_transient(folder, "held", lambda option: deck(polarity, option))
-    return held_gains(os.path.join(folder, "held.data")), cpu, repeats
+    return held_transfers(os.path.join(folder, "held.data")), cpu, repeats
 
 
 def state_levels(wave, timing=None):
@@ -55,15 +55,36 @@ def state_levels(wave, timing=None):
             for state in range(8)]
 
 
+def held_transfers(path, timing=None):
+    """Gain and output offset of each state, from the line through its two levels."""
+    wave = measure.read_wrdata(path, ["vo", "vi"])
+    transfers = []
+    for (out_a, in_a), (out_b, in_b) in state_levels(wave, timing):
+        gain = measure.slope(out_a, in_a, out_b, in_b)
+        transfers.append((gain, out_a - gain * in_a))
+    return transfers
+
+
 def held_gains(path, timing=None):
     """The eight gains, each the slope between the two levels of its state."""
-    wave = measure.read_wrdata(path, ["vo", "vi"])
-    return [measure.slope(out_a, in_a, out_b, in_b)
-            for (out_a, in_a), (out_b, in_b) in state_levels(wave, timing)]
+    return [gain for gain, _ in held_transfers(path, timing)]
 
 
 def mean(gains):
     return sum(gains) / len(gains)
+
+
+def offset_report(transfers):
+    """Offsets before calibration: input-referred over the rotation, output-referred of the worst state.
+
+    The rotating output averages the eight states, so the input offset is the
+    mean of theirs. A converter samples single states, so its range must take
+    the state with the largest output offset.
+    """
+    offsets_in = [measure.offset_uv(offset, 0.0, gain) for gain, offset in transfers]
+    worst = max((offset for _, offset in transfers), key=abs)
+    return [f"offset_in_uv = {mean(offsets_in):.2f}",
+            f"offset_out_mv = {worst * 1e3:.4f}"]
 
 
 def report(gains, expected):
@@ -83,14 +104,17 @@ def main(argv=None):
         polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
         expected = -7.0 if polarity else 7.0
         if argv == ["--post"]:
-            print("\n".join(report(held_gains(os.path.join(folder, "held.data")), expected)))
-            return 0
-        if argv:
+            transfers = held_transfers(os.path.join(folder, "held.data"))
+        elif argv:
             raise measure.MeasureError(f"unknown arguments {' '.join(argv)}")
-        ngspice.write_spiceinit(folder, root)
-        gains, cpu, repeats = run(folder, polarity)
-        print(ngspice.ring_source(ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"])))
-        print("\n".join(report(gains, expected)))
+        else:
+            ngspice.write_spiceinit(folder, root)
+            transfers, cpu, repeats = run(folder, polarity)
+            print(ngspice.source_line(ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"])))
+        print("\n".join(report([gain for gain, _ in transfers], expected)))
+        print("\n".join(offset_report(transfers)))
+        if argv:
+            return 0
     except measure.MeasureError as error:
         print(f"held: {error}", file=sys.stderr)
         return 1

@@ -184,7 +184,7 @@ def main():
         write_parameters(params, values, polarity)
         in_high, in_low = 0.04, -0.04
         gain = model_gain(root, folder, params, polarity, in_high, in_low)
-        source = ngspice.ring_source(ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"]))
+        source = ngspice.source_line(ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"]))
     except measure.MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

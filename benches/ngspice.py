@@ -18,7 +18,14 @@ RETRIES = ("", ".option reltol=5e-5", ".option reltol=2.5e-5")
 
 
 # signoff writes this line above a cell that Magic extracted from its layout
-EXTRACTED = r"^\* vitora_ring, extracted by Magic\s*$"
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
+
+# Wire resistances are ohms to kilohms. signoff ties each floating net to
+# ground through 1e15 ohm, which is no wire.
+WIRE_OHMS = 1e6
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 class TimestepError(measure.MeasureError):
@@ -33,19 +40,46 @@ def signoff_includes():
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
 
 
-def ring_extracted(netlist):
-    """Whether the netlist holds vitora_ring as extracted by Magic."""
+def spice_value(token):
+    """A SPICE number with its scale suffix, such as 1.5k or 1e15."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*",
+                         token.lower())
+    if not match:
+        raise measure.MeasureError(f"'{token}' is no SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def extracted_cells(netlist):
+    """The cells that the netlist holds as extracted by Magic, with what was extracted."""
     try:
         with open(netlist) as handle:
             text = handle.read()
     except OSError as error:
         raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
-    return bool(re.search(EXTRACTED, text, re.M))
+    cells = {}
+    for match in EXTRACTED.finditer(text):
+        name = match.group(1)
+        body = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text[match.end():], re.M | re.S)
+        if body is None:
+            raise measure.MeasureError(f"{netlist} names {name} as extracted but holds no "
+                                       "subcircuit of that name")
+        wires = [spice_value(line.split()[3]) for line in body.group(1).splitlines()
+                 if line[:1] in "Rr"]
+        with_resistance = any(value < WIRE_OHMS for value in wires)
+        cells[name] = "resistance and capacitance" if with_resistance else "capacitance only"
+    return cells
 
 
-def ring_source(extracted):
-    """The source line that a bench prints above its figures."""
-    return f"source: transistors, ring {'extracted by Magic' if extracted else 'schematic'}"
+def source_line(cells):
+    """The source line that a bench prints above its figures, from extracted_cells."""
+    if not cells:
+        return "source: transistors, every cell schematic"
+    groups = {}
+    for name, extraction in sorted(cells.items()):
+        groups.setdefault(extraction, []).append(name)
+    parts = [f"{', '.join(names)} extracted by Magic with {extraction}"
+             for extraction, names in groups.items()]
+    return f"source: transistors; {'; '.join(parts)}; other cells schematic"
 
 
 def write_spiceinit(folder, root):

@@ -54,8 +54,11 @@ NMOS = {"w": "2u", "l": "0.45u"}
 PMOS = {"w": "4u", "l": "0.4u"}
 
 # Switch columns of a group, left to right, as offsets from the star point.
-# The gap at the middle leaves room for the star pad.
+# The gap at the middle leaves room for the star pad. Each force switch takes
+# an outer column, whose fan line meets the pad nearest the unit heads, so the
+# force current never passes a sense entry on either side.
 COLUMNS = [-8.0, -5.0, -2.0, 2.0, 5.0, 8.0]
+COLUMN_TYPES = ["f1", "sp", "s1", "s2", "sn", "f2"]
 NMOS_GATE = 0.565               # gate centre from the nmos origin
 PMOS_GATE = 0.54                # gate centre from the pmos origin
 NODE_STRAP = -0.4               # strap centres from the gate centre
@@ -187,7 +190,7 @@ def draw_group(row, node, star_x):
     # Each switch and each unit head reaches the pad on a Metal3 line of its
     # own, so no line carries another's current and no via lies between the
     # sense taps and the unit heads.
-    for kind, offset in zip(TYPES, COLUMNS):
+    for kind, offset in zip(COLUMN_TYPES, COLUMNS):
         level = {8.0: 0, 5.0: 1, 2.0: 2}[abs(offset)]
         node_x = draw_switch(row, node, kind, star_x + offset, level)
         strap_edge = node_x - 0.175 if offset < 0 else node_x + 0.175

@@ -163,15 +163,52 @@ def test_truncated_file_fails(tmp_path):
         gain.report(_held(0), str(path), VDDL, 0)
 
 
-def test_extracted_ring_is_read_from_the_netlist(tmp_path):
+def test_extracted_cells_are_read_from_the_netlist(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text("* vitora_ring\n.subckt vitora_ring a b\nR1 a b 1k\n.ends\n")
-    assert not ngspice.ring_extracted(str(schematic))
+    assert ngspice.extracted_cells(str(schematic)) == {}
     extracted = tmp_path / "extracted.spice"
-    extracted.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n.ends\n")
-    assert ngspice.ring_extracted(str(extracted))
+    extracted.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n"
+                         "Rfloat0 net_0 0 1e15\nC0 a 0 1.2f\n.ends\n"
+                         "* vitora_opamp, extracted by Magic\n.subckt vitora_opamp a b\n"
+                         "R0 a a__1 12.5\nC0 a 0 1.2f\n.ends\n"
+                         "* vitora_bias\n.subckt vitora_bias a b\n.ends\n")
+    assert ngspice.extracted_cells(str(extracted)) == {
+        "vitora_ring": "capacitance only", "vitora_opamp": "resistance and capacitance"}
     with pytest.raises(measure.MeasureError):
-        ngspice.ring_extracted(str(tmp_path / "none.spice"))
+        ngspice.extracted_cells(str(tmp_path / "none.spice"))
+
+
+def test_extracted_cell_without_its_subcircuit_fails(tmp_path):
+    path = tmp_path / "cut.spice"
+    path.write_text("* vitora_ring, extracted by Magic\n* vitora_bias\n")
+    with pytest.raises(measure.MeasureError):
+        ngspice.extracted_cells(str(path))
+
+
+def test_garbled_wire_value_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n"
+                    "R0 a b ohms\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        ngspice.extracted_cells(str(path))
+
+
+def test_spice_values_with_scale():
+    assert ngspice.spice_value("1.5k") == pytest.approx(1500)
+    assert ngspice.spice_value("2meg") == pytest.approx(2e6)
+    assert ngspice.spice_value("3m") == pytest.approx(3e-3)
+    assert ngspice.spice_value("1e15") == pytest.approx(1e15)
+
+
+def test_source_line_names_every_extracted_cell():
+    assert ngspice.source_line({}) == "source: transistors, every cell schematic"
+    line = ngspice.source_line({"vitora_swdrv": "capacitance only",
+                                "vitora_ring": "capacitance only",
+                                "vitora_opamp": "resistance and capacitance"})
+    assert line == ("source: transistors; vitora_opamp extracted by Magic with resistance and "
+                    "capacitance; vitora_ring, vitora_swdrv extracted by Magic with "
+                    "capacitance only; other cells schematic")
 
 
 def test_rotating_only_prints_no_held_figures(tmp_path):
