@@ -9,7 +9,7 @@ KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 SEQ        := build/seq/vitora_seq.sp
 
 .PHONY: all setup seq gds flow check typical signoff test crossings datasheet temperature \
-        nonlinearity noise rc clean
+        nonlinearity noise calibration rc clean
 
 all: seq
 
@@ -103,6 +103,11 @@ nonlinearity: setup
 
 noise: setup
 	$(PYTHON) scripts/noise.py
+
+# The noise left after the converter's reversed-signal calibration, from the
+# noise record
+calibration:
+	$(PYTHON) scripts/calibration_noise.py
 
 # The ring extracted with wire resistance: its ratio, the sense contacts'
 # resistance and the slow gain run, in build/rc and build/signoff
