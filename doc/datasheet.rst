@@ -87,7 +87,9 @@ vss.
        sequencer, without the clock
    * - pol
      - input
-     - high crosses the inputs, so the output is inverted
+     - high crosses the inputs, so the output is inverted; a change takes
+       effect at the next rotation boundary, 3 to 10 clocks later, or
+       3 clocks later in test mode (Section 3)
    * - test
      - input
      - high holds the present state
@@ -259,6 +261,32 @@ reversed-signal calibration removes it, at the converter's own rate.
      - 0.6 uV rms
 
 State 1 and an input of +40 mV gave the same figures within 0.001 uV.
+
+The converter's four-signal calibration reverses the bridge excitation for
+its inverted phases, so the amplifier's noise keeps its sign while the
+signal changes its sign. Noise slower than the frame cancels in the
+difference of the signal phase and the inverted signal phase. The residual
+below is computed from the density above for a frame of four equal phases
+(make calibration, commit 0b65d0c). The flicker part of the residual does
+not fall with a faster frame, so a lower figure needs a first stage with
+less flicker noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 30
+
+   * - Frame rate
+     - Phase
+     - Residual after calibration
+   * - 1 frame/s
+     - 250 ms
+     - 10.9 uV rms
+   * - 10 frames/s
+     - 25 ms
+     - 9.5 uV rms
+   * - 100 frames/s
+     - 2.5 ms
+     - 8.3 uV rms
 
 7 Plots
 =======

@@ -127,7 +127,7 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 | outp, outn | output | differential output, 2 pF converter load on each side |
 | clk | input | 64 kHz rotation clock, 2 ns edges |
 | en | input | high enables; low powers the bias down at once and resets the sequencer; must be low while either supply rises and for one clock after both are valid |
-| pol | input | high crosses the inputs, so the output is inverted |
+| pol | input | high crosses the inputs, so the output is inverted; a change takes effect at the next rotation boundary, 3 to 10 clocks later, or 3 clocks later in test mode (datasheet, Section 3) |
 | test | input | high holds the present state |
 | strobe | input | in test mode each rising edge steps the ring one position |
 | vdda | supply | 3.0 to 3.6 V |
