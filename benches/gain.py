@@ -213,6 +213,7 @@ def main(argv=None):
         if args.slice:
             data = os.path.join(folder, "slice.data")
             _, cpu = ngspice.run(folder, "slice", rotating_deck(polarity, vddl, args.slice, data))
+            print(ngspice.source_line(ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"])))
             print(f"slice_cpu_s = {cpu:.1f}")
             return 0
 

@@ -19,9 +19,14 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGS = ("vitora", "vitora_ring")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ngspice  # noqa: E402
+import measure  # noqa: E402
+
 CORNERS = ("typical", "slow", "fast")
-EXTRACTED = "* vitora_ring, extracted by Magic"
+
+# The drawn cells, each judged alone in a configuration of its own
+DRAWN = {"vitora_ring": "ring", "vitora_opamp": "op-amp", "vitora_swdrv": "switch driver"}
 README_START = "<!-- results: written by scripts/datasheet.py -->"
 README_END = "<!-- end of results -->"
 
@@ -29,8 +34,10 @@ README_END = "<!-- end of results -->"
 def load_rows(name):
     with open(os.path.join(ROOT, "signoff", name + ".toml"), "rb") as handle:
         own = tomllib.load(handle)
-    with open(os.path.join(ROOT, own["include"]), "rb") as handle:
-        locked = tomllib.load(handle)
+    locked = {}
+    if "include" in own:
+        with open(os.path.join(ROOT, own["include"]), "rb") as handle:
+            locked = tomllib.load(handle)
     return locked.get("spec", []) + own.get("spec", [])
 
 
@@ -47,29 +54,35 @@ def limit_text(row):
     return f"{text} {unit}".strip()
 
 
-def source(run, row):
-    """Where a row's figure comes from: model, schematic or extracted ring."""
+def netlist_source(cells):
+    """Source of a transistor figure from the cells that its netlist holds extracted."""
+    if not cells:
+        return "transistors, schematic"
+    names = ", ".join(DRAWN.get(name, name) for name in sorted(cells))
+    extractions = sorted(set(cells.values()))
+    return f"transistors; {names} extracted, {' and '.join(extractions)}"
+
+
+def source(run, row, name="vitora"):
+    """Where a row's figure comes from: model, schematic or extracted cells."""
     bench = row["figure"].split(".")[0]
+    if name in DRAWN:
+        return f"{DRAWN[name]} extracted, alone, capacitance only"
     if row["name"] == "model_agreement":
-        return "model against transistors, ring extracted"
+        return "model against transistors"
     if bench == "sequencer":
         return "gate netlist in Icarus" if "gate" in row["figure"] else "RTL in Icarus"
     if bench == "flow":
         return "OpenROAD flow"
-    if bench == "ring":
-        return "ring extracted, alone"
     if bench == "seq_gates":
         return "gate netlist, transistors"
-    folders = [os.path.join(run, "spec", bench, name)
-               for name in sorted(os.listdir(os.path.join(run, "spec", bench)))] \
-        if os.path.isdir(os.path.join(run, "spec", bench)) else []
-    for folder in folders:
-        cells = os.path.join(folder, "cells.spice")
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        return "not run"
+    for entry in sorted(os.listdir(folder)):
+        cells = os.path.join(folder, entry, "cells.spice")
         if os.path.isfile(cells):
-            with open(cells) as handle:
-                if EXTRACTED in handle.read(4096):
-                    return "transistors, ring extracted"
-            return "transistors, schematic"
+            return netlist_source(ngspice.extracted_cells(cells))
     return "not run"
 
 
@@ -126,19 +139,18 @@ def table(run, name="vitora"):
         verdict = status.get(row.get("about", row["name"]), "not run")
         verdict = re.sub(r" on the schematic| on the layout", "", verdict)
         lines.append([row["name"], row.get("about", row["name"]), limit_text(row)] + corners
-                     + [source(run, row), verdict])
+                     + [source(run, row, name), verdict])
     return lines
 
 
-def goals(run):
+def goals(run, origin):
     """The goals' figures, printed by signoff without a bound."""
     with open(os.path.join(run, "report.json")) as handle:
         report = json.load(handle)
     lines = []
     for name, entry in report["checks"]["goals"]["figures"].items():
         lines.append([name, "State sigma over held-mean sigma, stretch", "at least 10",
-                      f"{entry['value']:.5g}", "", "", "transistors, ring extracted",
-                      "recorded (stretch)"])
+                      f"{entry['value']:.5g}", "", "", origin, "recorded (stretch)"])
     return lines
 
 
@@ -155,32 +167,43 @@ def printed(run, bench, corner, name):
     return ""
 
 
-def supply(run):
+def supply(run, origin):
     """Supply current at each corner, which only typical limits."""
     corners = [printed(run, "gain", corner, "idd_ua") for corner in CORNERS]
     return [["idd_by_corner", "Analog supply current at each corner", "reported uA"]
-            + corners + ["transistors, ring extracted", "reported"]]
+            + corners + [origin, "reported"]]
 
 
-def layout_checks(run):
+def layout_checks(run, name):
+    """DRC and LVS of a drawn cell, and its area."""
     with open(os.path.join(run, "report.json")) as handle:
         report = json.load(handle)
+    short = name.replace("vitora_", "")
     lines = []
-    for check, about in (("drc", "Kit DRC of the drawn ring"), ("lvs", "LVS of the drawn ring")):
+    for check, about in (("drc", f"Kit DRC of the drawn {DRAWN[name]}"),
+                         ("lvs", f"LVS of the drawn {DRAWN[name]}")):
         items = report["checks"][check]["items"]
         text = "; ".join(item["text"] for item in items)
         verdict = "met" if all(item["status"] == "pass" for item in items) else "missed"
-        lines.append([f"ring_{check}", about, "clean" if check == "drc" else "match",
+        lines.append([f"{short}_{check}", about, "clean" if check == "drc" else "match",
                       text, "", "", "layout", verdict])
+    area = report["figures"].get(f"{name}.area_um2")
+    if area is not None:
+        lines.append([f"{short}_area", f"Area of the drawn {DRAWN[name]}", "reported um2",
+                      number(str(area)), "", "",
+                      "layout", "reported"])
     return lines
 
 
 def all_rows(run_root):
-    """Every row of both configurations, the goals and the ring's layout checks."""
+    """Every row of every configuration, the goals and the drawn cells' layout checks."""
     main = os.path.join(run_root, "vitora")
-    ring = os.path.join(run_root, "vitora_ring")
-    return (table(main) + supply(main) + goals(main) + table(ring, "vitora_ring")
-            + layout_checks(ring))
+    origin = source(main, {"name": "gain_error", "figure": "gain.gain_err_pct"})
+    lines = table(main) + supply(main, origin) + goals(main, origin)
+    for name in DRAWN:
+        run = os.path.join(run_root, name)
+        lines += table(run, name) + layout_checks(run, name)
+    return lines
 
 
 HEADER = ["Row", "Description", "Limit", "Typical", "Slow", "Fast", "Source", "Status"]
@@ -219,7 +242,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = all_rows(args.run)
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, measure.MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
