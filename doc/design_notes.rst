@@ -748,7 +748,38 @@ reason why the model's nonlinearity (0.00060 %) reads above that of the
 transistor levels (0.00046 %). Both are about a hundredth of the 0.05 %
 limit.
 
-7 Open
+7 Drawn op-amp and driver, and the repairs before them
+=======================================================
+
+7.1 Offset read without mismatch
+--------------------------------
+
+The input_offset row reads a few uV, because the corner runs that give it
+have no mismatch. The held bench's own mismatch samples show offsets of
+millivolts. The held bench now prints the input-referred offset over the
+rotation (the mean of the eight states' offsets, each the intercept of the
+state's line over its gain) and the output offset of the worst state, and
+six reported rows give the largest sample, the mean and the sigma of each
+over the 20 samples. Two samples at typical (signoff sim held --samples 2,
+commit d497326, ring extracted with capacitance only) read -3142 and
++1086 uV at the input and -22.1 and +7.6 mV at the output.
+
+7.2 Sense tap on the force path
+-------------------------------
+
+In each group of the drawn ring the sn switch took the outer column on the
+right and f2 the column inside it, so the f2 fan line met the star pad above
+the sn line, and the f2 current crossed the sn entry on its way to the unit
+heads. On the left, f1 has the outer column and sp sits off its path. The
+ring extracted with resistance (scripts/rc_record.py, commit d497326) gave
+every sense contact of node 0 a shared resistance of 5.3075 ohm with the f2
+path except sn, at 5.3073 ohm against 5.3389 ohm for the others, so sn
+sat 0.03 ohm along the f2 path. Fix: f2 takes the outer column and sn the
+inner one, as on the left. Every sense contact of every node now shares the
+same resistance with both force paths to the fourth decimal, which is the
+pad and the unit-head wires that every state shares.
+
+8 Open
 ======
 
 No row of the specification is open. The run-time budget of 5.4 is not
