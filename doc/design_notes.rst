@@ -775,9 +775,11 @@ ring extracted with resistance (scripts/rc_record.py, commit d497326) gave
 every sense contact of node 0 a shared resistance of 5.3075 ohm with the f2
 path except sn, at 5.3073 ohm against 5.3389 ohm for the others, so sn
 sat 0.03 ohm along the f2 path. Fix: f2 takes the outer column and sn the
-inner one, as on the left. Every sense contact of every node now shares the
-same resistance with both force paths to the fourth decimal, which is the
-pad and the unit-head wires that every state shares.
+inner one, as on the left. The sense contacts of each node now share the
+same resistance with both force paths within 0.0006 ohm (5.177 to 5.308
+ohm, the pad and the unit-head wires that every state shares), and their
+resistance to the unit heads is 26.8 to 28.0 ohm, of which about 12 ohm
+is Magic's terminal resistance of the switch.
 
 8 Open
 ======
