@@ -9,7 +9,7 @@ KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 SEQ        := build/seq/vitora_seq.sp
 
 .PHONY: all setup seq gds flow check typical signoff test crossings datasheet temperature \
-        nonlinearity noise clean
+        nonlinearity noise saturation clean
 
 all: seq
 
@@ -103,6 +103,10 @@ nonlinearity: setup
 
 noise: setup
 	$(PYTHON) scripts/noise.py
+
+# The op-amp's vds - vdsat at slow and fast, straight into doc/records
+saturation: setup
+	$(PYTHON) scripts/saturation.py
 
 # Once after a whole sign-off run: the datasheet's table, the README's
 # results and the plots, from the run in build/signoff and the records

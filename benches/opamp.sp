@@ -5,7 +5,6 @@ vitora_opamp block testbench
 
 .param vcm    = 1.25
 .param swing  = 0.175
-.param iref   = 10u
 
 * ------------------------------------------------------------------------------
 * Bench parts
@@ -24,10 +23,9 @@ XR    a b vss rppd w=1u l=77.1u
 
 * Op-amp with the differential load of 8.75 kohm to vcm, closed as a follower
 * through an injection source at inn so the loop gain equals the open-loop gain.
-.subckt openloop inp out inn vdda vss
+.subckt openloop inp out inn ibias vdda vss
 XA    inp inn out ibias vdda vss vitora_opamp
 VINJ  inn out dc 0 ac 1
-IREF  ibias vss {iref}
 XRL   out load vss rppd w=1u l=33.6u
 VLD   load vss {vcm}
 .ends openloop
@@ -37,9 +35,8 @@ VLD   load vss {vcm}
 * inn senses the ring through m in parallel with q+n, whose far ends both follow
 * the common mode, and a sense switch. The loop is closed outside, from sense
 * to inn.
-.subckt follower inp out inn sense vfix vdda vss
+.subckt follower inp out inn sense vfix ibias vdda vss
 XA    inp inn out ibias vdda vss vitora_opamp
-IREF  ibias vss {iref}
 XF    out node vdda vss tgate
 XP    node vfix vss unit
 XR1   node r1 vss unit
@@ -63,9 +60,8 @@ XSI   tap sense vdda vss tgate
 
 * Inverting unity gain around vcm on two ring units, for the gain at the ends
 * of the output range. inp is held, so the gain is out over inn.
-.subckt inverter vin out inn vdda vss
+.subckt inverter vin out inn ibias vdda vss
 XA    ref inn out ibias vdda vss vitora_opamp
-IREF  ibias vss {iref}
 VREF  ref vss {vcm}
 XRI   vin inn vss unit
 XRF   out inn vss unit
@@ -78,26 +74,41 @@ XRF   out inn vss unit
 VDD   vdda 0 {vdd}
 VDDI  vddi 0 {vdd}
 
+* Every op-amp takes its reference from one output of a vitora_bias. The
+* enable driver holds en at vdda and enb at vss while the IP runs.
+XBO   vdda 0 ibl  ibh  vdda 0 vitora_bias
+XBZ   vdda 0 ibz  ibs  vdda 0 vitora_bias
+XBW   vdda 0 ibwl ibwh vdda 0 vitora_bias
+XBV   vdda 0 ibvl ibvh vdda 0 vitora_bias
+XBI   vdda 0 ibil ibih vdda 0 vitora_bias
+XBF   vdda 0 ibvz ibiz vdda 0 vitora_bias
+
 * open loop at -20, 0 and +20 uA output current
+* The zero-current case alone runs from vddi, so idd is one op-amp with the
+* reference current that it draws.
 VIL   inl 0 {vcm-swing}
 VIZ   inz 0 {vcm}
 VIH   inh 0 {vcm+swing}
-XOL   inl outl innl vdda 0 openloop
-XOZ   inz outz innz vddi 0 openloop
-XOH   inh outh innh vdda 0 openloop
+XOL   inl outl innl ibl vdda 0 openloop
+XOZ   inz outz innz ibz vddi 0 openloop
+XOH   inh outh innh ibh vdda 0 openloop
 
 * output at 0.9 V and 1.6 V
 VWL   swingl 0 dc 1.6 ac 1
 VWH   swingh 0 dc 0.9 ac 1
-XWL   swingl woutl winnl vdda 0 inverter
-XWH   swingh wouth winnh vdda 0 inverter
+XWL   swingl woutl winnl ibwl vdda 0 inverter
+XWH   swingh wouth winnh ibwh vdda 0 inverter
 
-* Reference current removed after 1 us. The off state is taken from the
-* transient, because an operating point with every node floating does not
-* converge at the slow corner.
+* Bias disabled after 1 us, as the enable driver does when en falls. The off
+* state is taken from the transient, because an operating point with every
+* node floating does not converge at the slow corner. The second output is
+* loaded by a copy of an op-amp's reference diode.
 VDDO  vddo 0 {vdd}
-IOFF  offbias 0 pwl(0 {iref} 1u {iref} 1.1u 0)
-XOFF  inz offout offinn offbias vddo 0 vitora_opamp
+VEO   offen  0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
+VEBO  offenb 0 pwl(0 0 1u 0 1.1u {vdd})
+XBOFF offen offenb offbias offspare vddo 0 vitora_bias
+XLOFF offspare offspare vddo vddo sg13_hv_pmos w=5u l=2u m=2 ; as XP0 of the op-amp
+XOFF  inz offinn offout offbias vddo 0 vitora_opamp
 VOFF  offinn offout 0
 XROFF offout offload 0 rppd w=1u l=33.6u
 VLOFF offload 0 {vcm}
@@ -108,16 +119,16 @@ VLOFF offload 0 {vcm}
 * small against the input gate at the crossing.
 VFXL  fixl 0 {vcm+swing}
 VFXH  fixh 0 {vcm-swing}
-XVL   inl vfoutl vinnl vsensel fixl vdda 0 follower
-XVZ   inz vfoutz vinnz vsensez inz  vdda 0 follower
-XVH   inh vfouth vinnh vsenseh fixh vdda 0 follower
+XVL   inl vfoutl vinnl vsensel fixl ibvl vdda 0 follower
+XVZ   inz vfoutz vinnz vsensez inz  ibvz vdda 0 follower
+XVH   inh vfouth vinnh vsenseh fixh ibvh vdda 0 follower
 VVL   vinnl vsensel dc 0 ac 1
 VVZ   vinnz vsensez dc 0 ac 1
 VVH   vinnh vsenseh dc 0 ac 1
 
-XIL   inl ifoutl iinnl isensel fixl vdda 0 follower
-XIZ   inz ifoutz iinnz isensez inz  vdda 0 follower
-XIH   inh ifouth iinnh isenseh fixh vdda 0 follower
+XIL   inl ifoutl iinnl isensel fixl ibil vdda 0 follower
+XIZ   inz ifoutz iinnz isensez inz  ibiz vdda 0 follower
+XIH   inh ifouth iinnh isenseh fixh ibih vdda 0 follower
 VAL   iinnl inodel dc 0
 VAZ   iinnz inodez dc 0
 VAH   iinnh inodeh dc 0
@@ -130,7 +141,7 @@ IIH   0 inodeh dc 0 ac 1
 
 * slew, 1.0 V to 1.5 V and back
 VST   step 0 pulse(1.0 1.5 1u 2n 2n 3u 8u)
-XSL   step fslew sinn ssense inz vdda 0 follower
+XSL   step fslew sinn ssense inz ibs vdda 0 follower
 VSL   sinn ssense 0
 
 * ------------------------------------------------------------------------------
@@ -213,7 +224,7 @@ let slew_fall = 0.3/(fall_end-fall_start)/1e6
 let slew = min(slew_rise, slew_fall)
 echo "slew_v_us = $&slew"
 
-* supply current with no reference current
+* supply current with the bias disabled
 meas tran idd_off avg i(vddo) from=7u to=8u
 let idd_off_ua = -1e6*idd_off
 echo "idd_off_ua = $&idd_off_ua"

@@ -21,10 +21,14 @@ XPB2  vcn    ibias  vdda   vdda  sg13_hv_pmos w=5u   l=2u       ; 5 uA
 XNB2  vcn    vcn    stack  vss   sg13_hv_nmos w=6u   l=3u       ; replica of XNC1
 XNB3  stack  stack  vss    vss   sg13_hv_nmos w=1u   l=2u       ; fold sinks at 1 V, out of avalanche
 
-* pmos cascode gate, replica 0.3 V under vdda
+* pmos cascode gate
+* XPR is a narrow copy of the mirror with its gate on vcp, so it sits in
+* triode and drops about 1.8 times the mirror's vdsat at every corner. A
+* resistor here would drop I times R, which rises at fast and squeezes the
+* cascodes under XPO's source-gate voltage.
 XNB4  vcp    vbn    vss    vss   sg13_hv_nmos w=4u   l=4u m=4   ; 5 uA
-XPB3  vcp    vcp    rp     vdda  sg13_hv_pmos w=32u  l=2u       ; replica of XPC1
-XRP   vdda   rp     vss    rppd  w=0.5u l=115u                  ; 60 kohm, mirror Vsd
+XPB3  vcp    vcp    rp     vdda  sg13_hv_pmos w=128u l=1u       ; replica of XPC1
+XPR   rp     vcp    vdda   vdda  sg13_hv_pmos w=3.5u l=3u       ; triode replica of XPM1, sets its Vsd
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -39,16 +43,16 @@ XN2   foldr  vbn    vss    vss   sg13_hv_nmos w=4u   l=4u m=13
 XNC1  mirror vcn    foldl  vss   sg13_hv_nmos w=6u   l=3u       ; 6.25 uA, slew 12.5 uA into Cc
 XNC2  first  vcn    foldr  vss   sg13_hv_nmos w=6u   l=3u
 
-XPC1  mirror vcp    topl   vdda  sg13_hv_pmos w=32u  l=2u       ; low vdss, fits under XPO's Vsg
-XPC2  first  vcp    topr   vdda  sg13_hv_pmos w=32u  l=2u
-XPM1  topl   mirror vdda   vdda  sg13_hv_pmos w=32u  l=2u       ; saturated at 0.3 V
-XPM2  topr   mirror vdda   vdda  sg13_hv_pmos w=32u  l=2u
+XPC1  mirror vcp    topl   vdda  sg13_hv_pmos w=128u l=1u       ; wide for a low vdsat at 150 C
+XPC2  first  vcp    topr   vdda  sg13_hv_pmos w=128u l=1u
+XPM1  topl   mirror vdda   vdda  sg13_hv_pmos w=16u  l=3u       ; Vsg leaves room for two vdsat
+XPM2  topr   mirror vdda   vdda  sg13_hv_pmos w=16u  l=3u
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-XPO   out    first  vdda   vdda  sg13_hv_pmos w=60u  l=0.5u     ; 60 to 100 uA with the ring current
+XPO   out    first  vdda   vdda  sg13_hv_pmos w=40u  l=0.8u     ; Vsg above XPM2 and XPC2 in saturation
 XNO   out    vbn    vss    vss   sg13_hv_nmos w=16u  l=4u m=16  ; 80 uA
 
 * power-down clamp
