@@ -2,8 +2,13 @@
 # ==============================================================================
 # count_devices.py   Kit devices in each vitora netlist, flattened
 # ==============================================================================
-"""Count the kit devices under each subcircuit, through the hierarchy."""
+"""Count the kit devices under each subcircuit, through the hierarchy.
 
+With --cells, the subcircuits of a bench's cell netlist (as signoff wrote it
+for a run, extracted cells included) take the place of the schematics.
+"""
+
+import argparse
 import functools
 import os
 import sys
@@ -31,7 +36,7 @@ def read_subcircuits(paths):
         for card in cards:
             words = card.split()
             if words[0].lower() == ".subckt":
-                current = children.setdefault(words[1], [])
+                current = children[words[1]] = []
             elif words[0].lower() == ".ends":
                 current = None
             elif current is not None and words[0][0] in "Xx":
@@ -40,7 +45,12 @@ def read_subcircuits(paths):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cells", help="a bench's cells.spice, read last")
+    args = parser.parse_args()
     paths = FILES + [os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)]
+    if args.cells:
+        paths.append(args.cells)
     missing = [path for path in paths if not os.path.exists(path)]
     if missing:
         print(f"count_devices: missing {', '.join(missing)}", file=sys.stderr)
