@@ -81,7 +81,7 @@ def flatness(t, y, start, stop, settled):
 
 def acquisitions(path, timing=None):
     """Acquisition time, settled sample, start level and end drift of each acquisition."""
-    wave = measure.read_wrdata(path, ["vs", "vo", "vi"])
+    wave = measure.read_wrdata(path, ["vs", "vi"])
     t, vs = wave["time"], wave["vs"]
     results = []
     for number, (close, open_) in enumerate(windows(timing)):

@@ -99,14 +99,13 @@ Xloadn   outn outp sample_n sg sb pg pb vdda 0 converter_load
 .tran 1u {tfirst+(acquisitions-1)*tcycle+tsample} 0 {tmax} uic
 
 .control
-save v(sample_p) v(sample_n) v(outp) v(outn) v(inp) v(inn)
+save v(sample_p) v(sample_n) v(inp) v(inn)
 run
 let vs = v(sample_p) - v(sample_n)
-let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames
-wrdata acquisition.data vs vo vi
+wrdata acquisition.data vs vi
 .endc
 
 .end

@@ -31,12 +31,12 @@ def exponential(tau, settled=SETTLED):
 def _write(path, shapes, precharge=-SETTLED, timing=TIMING):
     """Acquisition-deck waveform at the precharge level, and shapes[k](age) after closing edge k."""
     windows = acquisition.windows(timing)
-    rows = ["time vs vo vi"]
+    rows = ["time vs vi"]
     for index in range(int(round(windows[-1][1] / 10e-9)) + 1):
         t = index * 10e-9
         value = next((shape(t - close) for (close, open_), shape in zip(windows, shapes)
                       if close < t <= open_), precharge)
-        rows.append(f"{t:.9e} {value:.12e} {value:.12e} 0.04")
+        rows.append(f"{t:.9e} {value:.12e} 0.04")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -111,7 +111,7 @@ def test_deck_takes_the_run_models_and_option(monkeypatch):
     assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
                           ".option reltol=5e-5"]
     assert not any(line.startswith("vitora acquisition") for line in lines)
-    assert any(line.startswith("wrdata acquisition.data vs vo vi") for line in lines)
+    assert any(line.startswith("wrdata acquisition.data vs vi") for line in lines)
 
 
 def test_deck_acquisitions_repeat_and_outlast_the_limit():
