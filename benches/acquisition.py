@@ -137,7 +137,7 @@ def main(argv=None):
         ngspice.write_spiceinit(folder, root)
         _, cpu, repeats = ngspice.run_transient(folder, "acquisition", deck)
         results = acquisitions(data)
-        source = ngspice.ring_source(ngspice.ring_extracted(os.environ["SIGNOFF_NETLIST"]))
+        source = ngspice.source_line(ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"]))
     except measure.MeasureError as error:
         print(f"acquisition: {error}", file=sys.stderr)
         return 1

@@ -57,7 +57,13 @@ def run(config, corner):
     with open(log) as handle:
         text = handle.read()
     cpu = re.findall(r"slice_cpu_s\s*=\s*([0-9.eE+-]+)", text)
-    source = re.findall(r"^source: .*$", text, re.M)
+    name = os.path.splitext(os.path.basename(config))[0]
+    printed = os.path.join(ROOT, "build", "signoff", f"{name}.sim.slice", "spec", "slice", corner,
+                           "command.log")
+    source = []
+    if os.path.isfile(printed):
+        with open(printed) as handle:
+            source = re.findall(r"^source: .*$", handle.read(), re.M)
     if result.returncode != 0 or not cpu:
         return None, f"failed, see {os.path.relpath(log, ROOT)}"
     return float(cpu[-1]), source[-1] if source else "no source line"
