@@ -224,6 +224,29 @@ With no reference current the output gate floated and the op-amp drove about
 133 uA into a resistive load. Three small devices (XPD1 to XPD3) pull that
 gate to vdda when no reference current flows, at about 0.5 uA while running.
 
+2.7 Cascodes near the edge at fast
+-----------------------------------
+
+The PMOS cascode bias was set by the reference current through a 60 kohm
+replica resistor. In a constant-gm bias that current falls as 1/R, so the
+drop rose at fast, and XPC1 and XPC2 sat only 21 and 42 mV above
+saturation there with the op-amp fed from vitora_bias. Fix: XPR, a narrow
+copy of the mirror with its gate on vcp, sits in triode under the cascode
+replica XPB3 and drops about 1.8 times the mirror's saturation voltage at
+every corner. A proportional drop alone still left under 0.1 V at fast, so
+the cascodes were widened to 128/1, the mirror made 16/3, and XPO made
+40/0.8, whose larger source-gate voltage gives XPC2 room. The smallest
+margin is now 0.120 V (XPC2 at fast, 20 uA out of the output) and 0.140 V
+(XPM1 and XPM2 at slow), from make saturation on the schematic (commit
+ce4a4fa, doc/records/opamp_saturation.csv).
+
+The repair cost some speed. At slow the slew rate fell to 2.06 V/us
+(target 2 V/us), the loop bench's worst margins to 72.1, 68.8 and 63.9
+degrees at slow, typical and fast (from 79.9, 77.2 and 72.5), and the model
+bench's error area at slow to -1.02 ns (from -0.32 ns, limit 1.6 ns), each
+from signoff sim on the schematic op-amp with the ring extracted. Every row
+stays met.
+
 3 Bias
 ======
 
@@ -780,6 +803,42 @@ same resistance with both force paths within 0.0006 ohm (5.177 to 5.308
 ohm, the pad and the unit-head wires that every state shares), and their
 resistance to the unit heads is 26.8 to 28.0 ohm, of which about 12 ohm
 is Magic's terminal resistance of the switch.
+
+7.3 Acquisition time read from the solver's steps
+--------------------------------------------------
+
+The first acquisition bench let the solver choose its steps, up to 1 us,
+and read 3.20 us at typical. The tail of the settling was numerical. With a
+maximum step of 200, 100, 50 and 20 ns the same deck read 1.147, 1.463,
+1.526 and 1.542 us, and 50 ns at reltol 1e-5 read 1.527 us, so the error
+falls with the square of the step. Breakpoints at the clock edges made the
+solver restart with tiny steps and cost more. The bench now runs with a
+25 ns maximum step, a tenth of the loop's time constant, which reads about
+0.005 us short and costs about 1.2 CPU-minutes a corner more.
+
+Each side draws about 0.55 pC at +40 mV, well under the 1.4 to 2.9 pC of
+the review's estimate, and the charge sharing ends within about 30 ns. The
+output then overshoots by 7.2 to 7.5 mV and decays with the loop's time
+constant, so the sample settles in about six time constants. The three
+acquisitions of each run agree within 0.0002 us.
+
+7.4 Op-amp layout
+-----------------
+
+The kit's latch-up rules (LU.a and LU.b) want n-taps and p-taps within
+20 um of every device, which the double guard ring alone does not give for
+the inner rows of a 120 um cell, so each row also has its own taps. Magic
+extracts every finger as a device of its own, so the drawn op-amp has 84
+devices against 27 device lines in its schematic, and the gain bench's
+netlist grows by 114 devices (1,356 to 1,470 in vitora_core, counted by
+scripts/count_devices.py from the slice's cell netlist). The dummies of the
+input quad are poly over no diffusion and extract as nothing.
+
+The op-amp's own configuration judges its DC gain fed from vitora_bias,
+which is not drawn yet. Listed there as a cell without a layout, the bias
+made signoff fail the row as met on the schematic only, so the row's deck
+includes the bias schematic itself as part of the testbench, and signoff
+notes it among the decks' devices that are in no layout.
 
 8 Open
 ======
