@@ -303,3 +303,83 @@ budget, the drawn ring's own row). The findings on those changes are below.
      - model bench at every corner, rows model_tau and model_area, and the
        planted fault miller_triple (a Miller capacitor three times too
        large) must fail model_tau. Its CPU at each corner is in the README.
+
+5 Review of the built specification
+===================================
+
+The signed-off specification was reviewed for what its passing figures
+hide, from its netlists, benches, layout script, datasheet and one sign-off
+run's waveforms, with a few short runs of the blocks. The table gives each
+finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The input offset is reported from corner runs without mismatch
+       (1.5 uV), while the held bench's mismatch samples read millivolts,
+       so a converter sized from the datasheet can clip a 3-sigma part.
+     - high
+     - The held bench prints the input-referred offset over the rotation
+       and the worst state's output offset, and the datasheet, its tester
+       table and the README give their spread and the output range that a
+       converter needs.
+     - held bench, 20 mismatch samples: reported rows offset_in,
+       offset_in_mean, offset_in_sigma, offset_out, offset_out_mean and
+       offset_out_sigma; unit tests of the offset reader.
+   * - D2
+     - Every bench loads the outputs with a fixed 2 pF, so nothing tells
+       the converter how long its switched sampling capacitor must acquire
+       after a sample of the other polarity.
+     - high
+     - A bench with the converter's load, a kit transmission gate and a
+       2 pF cap_cmim on each side precharged to the other output's level,
+       on a held state at +40 mV. The datasheet states the converter's
+       minimum acquisition time.
+     - acquisition bench at every corner, own row acquisition_time (at
+       most 5 us to 0.01 %); unit tests of the settling reader.
+   * - D3
+     - The op-amp bench fed the op-amp from an ideal 10 uA, and the
+       cascode bias, set by I times R, left the PMOS cascodes 21 to 69 mV
+       above saturation at fast.
+     - medium
+     - The op-amp bench is fed from vitora_bias. A triode PMOS replica
+       sets the cascode bias from the mirror's saturation voltage, and the
+       cascode, mirror and output devices were resized.
+     - make saturation on the schematic at slow and fast (at least 0.1 V on
+       every cascode and mirror; 0.120 V at least), recorded in
+       doc/records. On the extraction, the own row opamp_dc_gain of the
+       op-amp's configuration (at least 94 dB into 8.75 kohm).
+   * - D4
+     - Every figure called the ring extracted while only its capacitance
+       was, and the ring's sn tap sat on the f2 force current's path.
+     - medium
+     - Each bench's source line names every cell extracted by Magic and
+       what was extracted. The f2 and sn columns of every switch group
+       were exchanged, so sn sits off the force path as sp does.
+     - make rc: the sense contacts' resistance on the ring extracted with
+       resistance, ring_ratio on it, and the slow gain run, recorded in the
+       design notes; ring_ratio and LVS of the ring's configuration.
+   * - D5
+     - The op-amps' flicker noise (10.2 uV/rtHz at 1 Hz) sets the chip's
+       resolution near 12 bits.
+     - medium
+     - Deferred: a larger input pair costs the common-mode loop its
+       margin, so lower noise needs a chopped first stage, planned with
+       the modes. The datasheet adds the residual after the converter's
+       reversed-signal calibration.
+     - make calibration, from the noise record: 10.9, 9.5 and 8.3 uV rms
+       at 1, 10 and 100 frames a second (datasheet, Section 6).
+   * - D6
+     - The README's pin table did not say when pol takes effect, so a
+       converter could read a mix of both polarities.
+     - low
+     - Both pin tables give the latency, 3 to 10 clocks while rotating
+       and 3 clocks in test mode.
+     - none beyond reading.
