@@ -9,7 +9,7 @@ KIT_SPICE   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 SEQ        := build/seq/vitora_seq.sp
 
 .PHONY: all setup seq gds flow check typical signoff test crossings datasheet temperature \
-        nonlinearity noise calibration saturation rc clean
+        nonlinearity noise calibration saturation rc slice clean
 
 all: seq
 
@@ -113,6 +113,13 @@ calibration:
 # resistance and the slow gain run, in build/rc and build/signoff
 rc: setup seq gds
 	$(PYTHON) scripts/rc_record.py
+
+# Before a layout key lands: the 160 us slice of the gain transient at slow,
+# with the keys and without those of CELLS, side by side
+CELLS ?= vitora_opamp vitora_swdrv
+
+slice: setup seq gds
+	$(PYTHON) scripts/slice.py --corner slow --schematic $(CELLS)
 
 # The op-amp's vds - vdsat at slow and fast, straight into doc/records
 saturation: setup
