@@ -127,9 +127,9 @@ VIA = 0.19
 PAD = 0.29
 SPINE_X = 103.0                 # first spine
 
-# Miller capacitor over the pmos rows, nulling resistor under its edge
+# Miller capacitor over the pmos rows, nulling resistor beside its right edge
 CAP_SIDE = 48.0
-CAP_X = 40.0
+CAP_RIGHT = 88.0
 RES_X = 91.5
 RES = {"w": "2u", "l": "52u"}
 
@@ -382,19 +382,20 @@ def build(output):
         levels[row] = draw_channel(canvas, router, row, bands[row][1])
 
     # Miller capacitor and nulling resistor
+    # The capacitor keeps its bottom right corner and both plates are tapped
+    # from that corner, so a change of CAP_SIDE moves neither tap off its plate.
     top_content = y
     cap_y = bands[3][0] - 3.0
     cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
-    canvas.place(cap, CAP_X, cap_y)
+    canvas.place(cap, CAP_RIGHT - CAP_SIDE, cap_y)
     out_x = router.spine_at["out"]
     comp_x = router.spine_at["comp"]
-    first_x = router.spine_at["first"]
-    plate_y = bands[3][0] + 4.0
-    canvas.rect("Metal5", CAP_X + CAP_SIDE, plate_y - 0.5, out_x + 0.5, plate_y + 0.5)
+    plate_y = cap_y + 7.0
+    canvas.rect("Metal5", CAP_RIGHT, plate_y - 0.5, out_x + 0.5, plate_y + 0.5)
     canvas.via("Via4", out_x, plate_y, "Metal4", "Metal5", pad=0.42)
     canvas.via("Via3", out_x, plate_y, "Metal3", "Metal4", pad=0.42)
-    top_y = bands[4][0] + 4.0
-    canvas.rect("TopMetal1", CAP_X + CAP_SIDE - 1.0, top_y - 1.0, comp_x + 1.6, top_y + 1.0)
+    top_y = cap_y + 14.0
+    canvas.rect("TopMetal1", CAP_RIGHT - 1.0, top_y - 1.0, comp_x + 1.6, top_y + 1.0)
     canvas.rect("Metal5", comp_x - 0.5, top_y - 0.5, comp_x + 1.1, top_y + 0.5)
     canvas.cut("TopVia1", comp_x + 0.6, top_y, 0.42)
     canvas.via("Via4", comp_x, top_y, "Metal4", "Metal5", pad=0.42)
