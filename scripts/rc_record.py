@@ -31,7 +31,7 @@ FOLDER = os.path.join(ROOT, "build", "rc")
 NODES = 8
 SENSES = ("sp", "sn", "s1", "s2")
 FORCES = ("f1", "f2")
-LAYOUT_LINE = 'layout    = "build/gds/vitora_ring.gds"'
+LAYOUT_LINE = re.compile(r'^layout\s*=\s*"build/gds/vitora_ring.gds"$', re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -42,9 +42,9 @@ def scratch_config(source, name):
     """A copy of a configuration with the ring extracted with resistance, no faults."""
     with open(os.path.join(ROOT, source)) as handle:
         text = handle.read()
-    if LAYOUT_LINE not in text:
+    text, count = LAYOUT_LINE.subn(lambda match: match.group(0) + '\nparasitics = "rc"', text)
+    if count != 1:
         raise measure.MeasureError(f"{source} has no layout line of vitora_ring")
-    text = text.replace(LAYOUT_LINE, LAYOUT_LINE + '\nparasitics = "rc"')
     text = re.split(r"^\[\[fault\]\]", text, flags=re.M)[0]
     path = os.path.join(FOLDER, os.path.basename(source))
     with open(path, "w") as handle:
