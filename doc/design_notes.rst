@@ -840,6 +840,23 @@ made signoff fail the row as met on the schematic only, so the row's deck
 includes the bias schematic itself as part of the testbench, and signoff
 notes it among the decks' devices that are in no layout.
 
+7.5 Miller faults on the drawn op-amp
+-------------------------------------
+
+With the op-amp's layout key set, every amplifier bench simulates its
+extraction, so faults that change only the schematic's XCC would change
+nothing that is simulated. The Miller capacitor is now drawn from a fixed
+bottom right corner with both plate taps measured from it, and each fault
+changes the schematic line and the drawn side together, so the patched copy
+still matches in LVS and its layouts are built again (build = "make -B
+gds"). miller_third draws 27.7 um (1.16 pF), and miller_triple 83 um
+(10.3 pF), which grows past the cell's top edge over nothing else and breaks
+only the kit's largest-MIM rule in its copy. In copies with the key set, at
+slow (signoff sim, commit 5ddafd5), miller_third took the loop bench's
+margin to 21.7 degrees (unpatched 69.2) and miller_triple took model_tau to
+945 ns (unpatched 303 ns), with the op-amp and the ring extracted with
+capacitance only.
+
 8 Open
 ======
 
