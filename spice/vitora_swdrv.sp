@@ -26,7 +26,11 @@ XML4  x    xb   vdda  vdda  sg13_hv_pmos w=1u   l=4u      ; weak load, ratioed
 * Without vddl both pull-downs are off. XMU1 then lifts xb and XMU2 clears x,
 * so the switch opens and the bias stays off. XCU makes xb follow a fast vdda
 * ramp, before XMU1 has any current. XMU1 draws 0.3 uA while the driver is high.
-XMU1  xb   vss  vdda  vdda  sg13_hv_pmos w=0.3u l=100u    ; always on, 1/500 of XML1 at sf
+* It is four series sections of 25 um, so that it fits beside the resistor.
+XMU1A up1  vss  vdda  vdda  sg13_hv_pmos w=0.3u l=25u     ; always on, 100 um in all
+XMU1B up2  vss  up1   vdda  sg13_hv_pmos w=0.3u l=25u
+XMU1C up3  vss  up2   vdda  sg13_hv_pmos w=0.3u l=25u
+XMU1D xb   vss  up3   vdda  sg13_hv_pmos w=0.3u l=25u
 XMU2  x    xb   vss   vss   sg13_hv_nmos w=0.5u l=1u      ; off once xb falls, before x rises
 XCU   xb   vdda             cap_cmim     w=5u   l=5u      ; about 40 fF, xb rides the ramp
 
@@ -45,8 +49,10 @@ XMB4  xp   xn   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
 
 * Only the rising edge of xd is used, so the closing edge alone is delayed.
 * XCD returns to vdda, so rc starts at vdda and xd low (open) while vdda ramps.
-XRD   xn   rc   vss         rppd         w=0.5u l=88u     ; 45 kohm, RC 17 ns
-XCD   rc   vdda             cap_cmim     w=16u  l=16u     ; about 0.38 pF
+* XRD is drawn in six stripes (b = 5) of the same 88 um effective length, and
+* l is the length of one stripe, as the PCell takes it.
+XRD   xn   rc   vss         rppd         w=0.5u l=14.06u b=5 ; 45 kohm, RC 17 ns
+XCD   rc   vdda             cap_cmim     w=11.7u l=21.88u ; about 0.38 pF, over the devices
 XMD1  xd   rc   vss   vss   sg13_hv_nmos w=1u   l=1u      ; long, limits crowbar on slow edge
 XMD2  xd   rc   vdda  vdda  sg13_hv_pmos w=2u   l=1u
 
