@@ -78,6 +78,12 @@ RBN   outn mid 10G
 
 .option klu
 
+* First-order steps through the kit flip-flop's edges. With the second order
+* the runs at fast and at the sf crossing stopped at clk_in (timestep too
+* small), and each change of the clock net's load moved the stop to another
+* corner. The dead times moved by 0.05 ns and the run takes twice the CPU.
+.option maxord=1
+
 .control
 save v(vdda) v(vddl) v(clk) v(gate_a) v(gateb_a) v(gate_b) v(gateb_b) i(vdda)
 tran 20n 42u
