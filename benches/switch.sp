@@ -14,7 +14,17 @@
 VDDA  vdda 0 {vdd}
 VDDL  vddl 0 {vddl}
 
-VCLK  clk_src 0 pulse(0 {vddl} {tfirst} {edge} {edge} {period/2-edge} {period})
+* Each clock edge is ten segments of 0.2 ns, so the solver steps through the
+* kit flip-flop's switching. With one 2 ns segment the runs stopped at clk_in
+* (timestep too small) at one corner or another, whatever its load or the
+* integration order.
+VCLK  clk_src 0 pwl(0 0 0.2n {0.1*vddl} 0.4n {0.2*vddl} 0.6n {0.3*vddl}
++ 0.8n {0.4*vddl} 1n {0.5*vddl} 1.2n {0.6*vddl} 1.4n {0.7*vddl} 1.6n {0.8*vddl}
++ 1.8n {0.9*vddl} 2n {vddl} {period/2} {vddl} {period/2+0.2n} {0.9*vddl}
++ {period/2+0.4n} {0.8*vddl} {period/2+0.6n} {0.7*vddl} {period/2+0.8n} {0.6*vddl}
++ {period/2+1n} {0.5*vddl} {period/2+1.2n} {0.4*vddl} {period/2+1.4n} {0.3*vddl}
++ {period/2+1.6n} {0.2*vddl} {period/2+1.8n} {0.1*vddl} {period/2+2n} 0 {period} 0)
++ r=0 td={tfirst}
 VRST  rst_src 0 pwl(0 0 2u 0 {2u+edge} {vddl})
 RCLK  clk_src clk_in 1k
 RRST  rst_src rstb 1k
@@ -77,12 +87,6 @@ RBN   outn mid 10G
 * ------------------------------------------------------------------------------
 
 .option klu
-
-* First-order steps through the kit flip-flop's edges. With the second order
-* the runs at fast and at the sf crossing stopped at clk_in (timestep too
-* small), and each change of the clock net's load moved the stop to another
-* corner. The dead times moved by 0.05 ns and the run takes twice the CPU.
-.option maxord=1
 
 .control
 save v(vdda) v(vddl) v(clk) v(gate_a) v(gateb_a) v(gate_b) v(gateb_b) i(vdda)

@@ -23,7 +23,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # ------------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":       (1, 0),
     "GatPoly":     (5, 0),
     "Cont":        (6, 0),
     "Metal1":      (8, 0),
@@ -61,13 +60,13 @@ ROWS = 3
 CHANNEL = 6.0                   # gate pairs between the rows
 
 VIA = 0.19
-PAD = 0.38                      # also the least Metal2 to Metal4 area
+PAD = 0.38                      # Metal4 and Metal5 pads, the least area
 CONT = 0.16
 
 # Metal3 tracks between the nmos rows at the bottom and the pmos rows at the
 # top, one a net
 TRACK = {"xp": 5.7, "x": 6.25, "xn": 7.35, "gb": 7.9, "xb": 8.45,
-         "g": 9.48, "rc": 10.3, "xd": 11.2, "in": 3.9}
+         "g": 11.75, "rc": 10.3, "xd": 11.2, "in": 3.9}
 
 # Kit devices: (PCell, parameters)
 KINDS = {
@@ -83,6 +82,7 @@ KINDS = {
     "p4":      ("pmosHV", {"w": "4u",   "l": "0.4u"}),
     "p2_l1":   ("pmosHV", {"w": "2u",   "l": "1u"}),
     "strip":   ("pmosHV", {"w": "0.3u", "l": "25u"}),
+    "hold":    ("nmosHV", {"w": "0.8u", "l": "6.2u"}),
     "rppd":    ("rppd",   {"w": "0.5u", "l": "14.06u", "b": "5"}),
     "ptap":    ("ptap1",  {}),
     "ntap":    ("ntap1",  {"w": "1u", "l": "1u"}),
@@ -178,9 +178,8 @@ class Tile:
         where = pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(pya.DText(text, where))
 
-    # vias, each with its own pads
-    # Metal2 pads run along the Metal2 stubs and Metal3 pads along the
-    # tracks, each wide enough for the least area.
+    # Vias with their own pads. Metal2 pads run along the stubs and Metal3
+    # pads along the tracks, each wide enough for the least area.
     def via1(self, x, y):
         self.rect("Metal1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
         self.square("Via1", x, y, VIA)
@@ -291,7 +290,7 @@ def draw_pullup(tile):
         tile.rect("Metal1", left, STRIP_Y + 0.03, left + 0.3, STRIP_Y + 0.27)
         tile.rect("Metal1", left, STRIP_Y + 25.41, left + 0.3, STRIP_Y + 25.65)
 
-    # vdda at the bottom of the first, xb at the bottom of the last
+    # in series, vdda at the bottom of the first and xb at the last
     for first, second, ends in ((0, 1, tops), (1, 2, bottoms), (2, 3, tops)):
         x1, y = ends[first]
         x2, _ = ends[second]
@@ -314,6 +313,19 @@ def draw_pullup(tile):
     tile.wire2(x + 0.15, TRACK["xb"], y + 0.1)
     tile.via2(TRACK["xb"], y + 0.1)
     return y + 0.1
+
+
+def draw_hold(tile):
+    """XCG, the gate load that keeps g low while vdda ramps alone."""
+    tile.place("hold", 12.6, 1.2, 1)
+    tile.rect("GatPoly", 12.7, 4.85, 13.08, 5.15)
+    tile.square("Cont", 12.93, 5.0, CONT)
+    tile.via1(12.93, 5.0)
+    tile.wire2(12.93, TRACK["g"], 5.0)
+    tile.via2(TRACK["g"], 5.0)
+    tile.rect("Metal1", 12.1, VSS_RAIL[1] - 0.1, 12.3, 1.43)
+    tile.rect("Metal1", 11.8, 1.27, 11.96, 8.01)
+    return 5.0
 
 
 def draw_resistor(tile):
@@ -395,6 +407,7 @@ def draw_tile(layout):
         net, y = tile.stub(name, terminal, height)
         heights.setdefault(net, []).append(y)
     heights["xb"].append(draw_pullup(tile))
+    heights["g"].append(draw_hold(tile))
     ends = draw_resistor(tile)
     heights["xn"].append(ends)
     heights["rc"].append(ends)
@@ -403,10 +416,10 @@ def draw_tile(layout):
         heights[net].append(y)
 
     # sources to the rails, nmos down and pmos up
-    for name, _, (x, y), _, left, *_ in NMOS:
+    for _, _, (x, y), _, left, *_ in NMOS:
         if left == "vss":
             tile.rect("Metal1", x + 0.07, VSS_RAIL[1] - 0.1, x + 0.23, y + 0.5)
-    for name, _, (x, y), _, left, *_ in PMOS:
+    for _, _, (x, y), *_ in PMOS:
         tile.rect("Metal1", x + 0.07, y, x + 0.23, VDDA_RAIL[0] + 0.1)
 
     # columns stacked on one source strip, and the nand's middle node

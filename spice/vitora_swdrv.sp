@@ -67,4 +67,9 @@ XMN4  gb   xd   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u
 XMO1  g    gb   vss   vss   sg13_hv_nmos w=2u   l=0.45u   ; opening edge, fast
 XMO2  g    gb   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u
 
+* While vdda ramps without vddl nothing drives g until vdda passes about
+* 0.7 V, and the drawn output wiring let g follow vdda to just above half
+* of it. XCG loads g towards vss, so the switch stays open in that window.
+XCG   vss  g    vss   vss   sg13_hv_nmos w=0.8u l=6.2u    ; about 8 fF below threshold
+
 .ends vitora_swdrv
