@@ -435,7 +435,7 @@ def draw_tile(layout):
     tile.via1(7.365, 9.7)
     tile.label("Metal3.pin", "in", TRACK["in"] - 0.15, 5.0, TRACK["in"] + 0.15, 6.0)
     for net, ys in heights.items():
-        top = HEIGHT if net in ("g", "gb") else max(ys)
+        top = HEIGHT - 0.15 if net in ("g", "gb") else max(ys)
         tile.track(TRACK[net], min(ys), top)
     for net in ("g", "gb"):
         x = TRACK[net]

@@ -70,6 +70,6 @@ XMO2  g    gb   vdda  vdda  sg13_hv_pmos w=4u   l=0.4u
 * While vdda ramps without vddl nothing drives g until vdda passes about
 * 0.7 V, and the drawn output wiring let g follow vdda to just above half
 * of it. XCG loads g towards vss, so the switch stays open in that window.
-XCG   vss  g    vss   vss   sg13_hv_nmos w=0.8u l=6.2u    ; about 8 fF below threshold
+XCG   vss  g    vss   vss   sg13_hv_nmos w=0.8u l=6.2u    ; 5 um2 of gate, where 4 fF sufficed
 
 .ends vitora_swdrv
