@@ -302,7 +302,8 @@ vdda up to about 1.5 V during the first 5 us of the ramp, until vddl reached
 about 0.54 V. With vddl held at 0 every latch settled with its switch closed,
 so the bias ran with en low and F1 and F2 fought on every node. Both latch
 pull-downs are off without vddl, and nothing set the latch. Fix: an always-on
-long PMOS (XMU1, 0.3/100 um, 0.3 uA while the driver is high) lifts xb, and
+long PMOS (XMU1, 0.3/100 um, 0.3 uA while the driver is high, now drawn in
+four series sections, 4.7) lifts xb, and
 a weak NMOS gated by xb (XMU2) clears x, so the switch opens and the bias
 stays off. A 40 fF capacitor from xb to vdda makes xb follow a fast vdda ramp
 before XMU1 carries any current, and the closing-delay capacitor now returns
@@ -376,6 +377,45 @@ The resistances are the same at every node.
 About 11.9 ohm of each switch figure is Magic's source and drain terminal
 resistance. The sense lines carry no DC current, so none of it enters the
 gain, and no sense contact shares a wire with the p current.
+
+4.7 Driver drawn
+----------------
+
+The first-cut driver needed a tile of at least 17 x 101 um. XMU1 is now
+four series sections of 0.3/25 um, XRD six PCell stripes of the same 88 um
+effective length, and both cmim lie over the devices on a vdda Metal5
+plane, so the tile is 13.5 x 40.3 um (544 um2, signoff run of the driver's
+configuration, commit fee3723). Its array writer places 3 rows of 8 tiles,
+108 um wide with a 6 um channel between rows, and that array passes the
+kit's KLayout DRC without density rules (run_drc.py, outside signoff). LVS
+first failed on XRD (L 89.34 um in the schematic against 90.26 um drawn),
+because the schematic still described four stripes; it now carries the
+drawn b and l. At the sf crossing (-40 C, 3.6 V, vddl 1.08 V) XML1 sinks
+246 uA against 31.9 uA for the fully on XML3, a factor of 7.6 (a DC run by
+hand on the schematic).
+
+4.8 Driver output followed the vdda ramp when drawn
+---------------------------------------------------
+
+On the extraction, the start-up bench at slow with vddl at 0 or late read
+four closed switches. Between 0.5 and 0.7 V of vdda nothing drives g, and
+its wiring to xb, rc and vdda, which follow the ramp, held g at 0.52 to
+0.62 of vdda. Moving the g track lowered that only to 0.52. Fix: XCG, a
+small NMOS gate capacitor of about 8 fF from g to vss, holds g low in that
+window. Every start-up row is then met on the extraction at the three
+corners (signoff sim startup with the driver's key set, commit fee3723).
+XCG and the three extra sections of XMU1 make the driver 27 devices
+against 23, all of them simulated in each of the 51 drivers.
+
+4.9 Switch bench stopped at its clock input
+-------------------------------------------
+
+After the driver was drawn, the switch bench stopped with 'timestep too
+small' at clk_in at fast and at the sf crossing. 20 or 50 fF on clk_in,
+reltol 5e-5, a 10 or 50 ns step ceiling and first-order gear each moved the
+stop to another corner or into the kit cells. Clock edges of ten 0.2 ns
+segments, as in the first gain transient (1.1), ran all eight cases
+(schematic and extraction, four corners).
 
 5 Runs the review asks for
 ==========================
