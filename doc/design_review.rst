@@ -383,3 +383,55 @@ finding in the same form.
      - Both pin tables give the latency, 3 to 10 clocks while rotating
        and 3 clocks in test mode.
      - none beyond reading.
+
+6 Review of the plan for drawing the rest of the IP
+===================================================
+
+The plan's steps for drawing the op-amp, the switch driver, the bias, the
+polarity multiplexer and the assembled core were reviewed against the
+specification and the measured run times. The rows below cover the parts
+that are built. P6 and P7 concern the assembled core and get their rows
+with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P8
+     - The extraction renames every device, so device probes void a run on
+       a drawn cell, and a vds - vdsat row on the extracted op-amp has no
+       net to read.
+     - high
+     - Benches on drawn cells read ports and nets only. The op-amp's
+       saturation margins are a schematic record, and its DC gain row
+       guards them on the extraction. The start-up bench's probes into the
+       bias stay until the bias is drawn.
+     - opamp_dc_gain of the op-amp's configuration and the dead-time rows
+       of the driver's, both on their extractions; make saturation on the
+       schematic.
+   * - P9
+     - Each finger and unit becomes its own simulated device, so the gain
+       runs grow by 10 to 20 % against the CPU budget.
+     - medium
+     - Dummies drawn as poly over no diffusion, split devices drawn with
+       few instances, and the 160 us gain slice at slow timed on each
+       extraction before its layout key lands (make slice).
+     - the README's run-time table: device counts, slice ratios and the
+       CPU of the whole run.
+   * - P10
+     - The first-cut driver needed a tile of at least 17 x 101 um, so two
+       arrays of 24 beside the ring would take about 0.09 mm2 with no
+       channel for the gate pairs.
+     - high
+     - XMU1 in four series sections, XRD in six PCell stripes and both
+       cmim over the devices: a 13.5 x 40.3 um tile, arrays of 3 rows of
+       8 tiles, 108 um wide, with 6 um channels.
+     - the driver's configuration (area 544 um2, dead-time rows on the
+       extraction at every corner); the start-up bench's unpowered rows and
+       the switch bench's sf crossing on the extraction; the kit's DRC on
+       the 24-tile array.
