@@ -38,10 +38,11 @@ whole sign-off run and is the same as the characteristics table of the
 datasheet (doc/datasheet.rst, Section 4). The corners are typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, wcs passives) and fast (ff, 3.6 V,
 150 C, bcs passives). The Source column says whether a figure comes from
-the model, from transistors with the ring as extracted by Magic from its
-drawn layout, or from schematics with estimated wire loads. signoff's own
-report calls every figure of this configuration a schematic one, so the
-column is read from the netlist of each run instead.
+the model, from transistors with the drawn cells as extracted by Magic
+from their layouts (capacitance only), or from schematics with estimated
+wire loads. signoff's own report calls every figure of this configuration
+a schematic one, so the column is read from the netlist of each run
+instead.
 
 <!-- results: written by scripts/datasheet.py -->
 Figures of the signoff run of commit f6111d3; polarity 0 / 1 where a row has both.
@@ -90,10 +91,34 @@ Figures of the signoff run of commit f6111d3; polarity 0 / 1 where a row has bot
 | ring_lvs | match | 106 devices and 104 ports match |  |  | layout | met |
 <!-- end of results -->
 
-The drawn ring passes the kit's DRC and matches its schematic in LVS in its
-own configuration, signoff/vitora_ring.toml, with the row ring_ratio. Every
-row that is not met, and every part not built, is listed in
+Three cells are drawn: the ring, the op-amp and the switch driver, which
+make 54 of the 56 analog instances of vitora_core (the ring, two op-amps
+and 51 drivers). Each passes the kit's DRC and matches its schematic in LVS
+in its own configuration, with a row on the cell alone: ring_ratio in
+signoff/vitora_ring.toml, opamp_dc_gain in signoff/vitora_opamp.toml and
+the dead-time rows in signoff/vitora_swdrv.toml. Their layout keys in
+signoff/vitora.toml make every bench of the amplifier simulate their
+extractions. The bias and the polarity multiplexer are still schematics.
+Every row that is not met, and every part not built, is listed in
 signoff/pending, which every test run prints at its end.
+
+## Layout
+
+Each drawn cell is one KLayout script in layout/ with the kit's PCells.
+The pictures below are written by layout/plot_layout.py from the GDS that
+`make gds` builds.
+
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| vitora_ring | 118 x 118 um | 13,983 um2 | ten rppd units in one row, the outer two shorted dummies; one star point a node |
+| vitora_opamp | 127 x 115 um | 14,580 um2 | input pair as an ABBA quad with poly dummies, matched pairs interdigitated, double guard ring |
+| vitora_swdrv | 13.5 x 40.3 um | 544 um2 | tile with shared rails; 3 rows of 8 make an array 108 um wide with 6 um channels |
+
+![vitora_ring](doc/vitora_ring_layout.png)
+
+![vitora_opamp](doc/vitora_opamp_layout.png)
+
+![vitora_swdrv](doc/vitora_swdrv_layout.png)
 
 ## Use
 
@@ -111,11 +136,15 @@ The commands below do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make typical` | runs the rotating gain transient at the typical corner for both polarities side by side, on the schematic with the sequencer co-simulated, and ends with one line that gives both gains (in a fresh clone of ec49e4a: "typical, schematic: rotating gain +7.00004 at polarity 0, -7.00004 at polarity 1", exit 0, 2,722 s of CPU for the two runs, about 23 minutes each, and 53 minutes of wall time at low priority beside a whole CI run) |
-| `make test` | runs the unit tests, builds the sequencer's gate netlist and the ring's layout from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | runs the unit tests, builds the sequencer's gate netlist and the drawn cells' layouts from source, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make flow` | runs the kit's stock OpenROAD flow on the sequencer into build/flow |
 | `make datasheet` | after a whole `make test`, writes the datasheet's characteristics table, the results above and the plots from build/signoff |
 | `make temperature`, `make nonlinearity`, `make noise` | the records made outside CI with the model and with .noise (datasheet, Section 8) |
 | `make crossings` | runs the short benches once at the corner crossings, outside CI |
+| `make saturation` | the op-amp's vds - vdsat at slow and fast on the schematic, fed from vitora_bias, into doc/records |
+| `make calibration` | the noise left after the converter's reversed-signal calibration, from the noise record |
+| `make rc` | the ring extracted with wire resistance: its sense contacts' resistance, ring_ratio and the slow gain run |
+| `make slice` | the 160 us slice of the gain transient at slow with and without the layout keys of CELLS (default: the op-amp and the driver), which each layout key needs before it lands |
 
 ## Pins
 
