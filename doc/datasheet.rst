@@ -44,13 +44,15 @@ The blocks are listed below.
      - constant-gm reference with start-up branch and power-down
      - vdda
    * - vitora_opamp
-     - PMOS-input folded cascode with a Miller-compensated second stage
+     - PMOS-input folded cascode with a Miller-compensated second stage,
+       drawn and extracted
      - vdda
    * - vitora_ring
      - 8 rppd units, 2 dummies and 48 transmission gates, drawn and extracted
      - vdda
    * - vitora_swdrv
-     - level shifter from vddl to vdda, break-before-make delay, gate outputs
+     - level shifter from vddl to vdda, break-before-make delay, gate
+       outputs, drawn and extracted
      - vddl, vdda
    * - vitora_polmux
      - 4 transmission gates that pass the inputs straight or crossed
@@ -166,7 +168,8 @@ vddl 1.32 V). The table gives every row of the specification and every own
 row of the project with its limit and its figure at each corner. Where a
 row is measured at both polarities, both are given as polarity 0 / 1. The
 Source column says whether the figure comes from the model, from
-transistors with the ring as extracted by Magic from its layout, or from
+transistors with the drawn cells (ring, op-amps and switch drivers) as
+extracted by Magic from their layouts with capacitance only, or from
 schematics. Stretch rows gate nothing and are marked as such. A row that
 was not measured in the run is shown empty with its status.
 
@@ -315,6 +318,17 @@ characteristics table names and from the records of Section 8.
 
    The drawn ring: ten rppd units in one row with the outer two as
    dummies, and the 48 switches beside their nodes.
+
+.. figure:: vitora_opamp_layout.png
+
+   The drawn op-amp (127 x 115 um): the input quad and the matched pairs
+   in rows, the Miller capacitor over the PMOS rows beside the output
+   device, and the double guard ring.
+
+.. figure:: vitora_swdrv_layout.png
+
+   One switch-driver tile (13.5 x 40.3 um) with its rails on the top and
+   bottom edges and both capacitors over the devices.
 
 8 Records
 =========
