@@ -844,6 +844,14 @@ ohm, the pad and the unit-head wires that every state shares), and their
 resistance to the unit heads is 26.8 to 28.0 ohm, of which about 12 ohm
 is Magic's terminal resistance of the switch.
 
+The ring extracted with resistance after the fix (make rc, commit f9b9c56)
+reads a ring_ratio of -0.00178 % at typical, -0.00163 % at slow and
++0.00234 % at fast, state 5 being the odd one at typical and slow, as in
+4.6. The slow gain run on it, with the op-amp extracted with capacitance
+only and the other cells as schematics, read a gain error of -0.01132 and
+-0.01145 % at polarity 0 and 1, held_vs_rotating 0.00747 and 0.00752 %,
+and model agreement -0.00147 and -0.00159 %.
+
 7.3 Acquisition time read from the solver's steps
 --------------------------------------------------
 
