@@ -25,7 +25,12 @@ VCLK  clk_src 0 pwl(0 0 0.2n {0.1*vddl} 0.4n {0.2*vddl} 0.6n {0.3*vddl}
 + {period/2+1n} {0.5*vddl} {period/2+1.2n} {0.4*vddl} {period/2+1.4n} {0.3*vddl}
 + {period/2+1.6n} {0.2*vddl} {period/2+1.8n} {0.1*vddl} {period/2+2n} 0 {period} 0)
 + r=0 td={tfirst}
-VRST  rst_src 0 pwl(0 0 2u 0 {2u+edge} {vddl})
+* The reset is released in ten segments too. With one 2 ns segment the run
+* with the drawn driver stopped at 2.0006 us at typical (timestep too small
+* at clk_in), and with one 20 ns segment at 2.0118 us at slow (at rstb).
+VRST  rst_src 0 pwl(0 0 2u 0 2.0002u {0.1*vddl} 2.0004u {0.2*vddl} 2.0006u {0.3*vddl}
++ 2.0008u {0.4*vddl} 2.001u {0.5*vddl} 2.0012u {0.6*vddl} 2.0014u {0.7*vddl}
++ 2.0016u {0.8*vddl} 2.0018u {0.9*vddl} 2.002u {vddl})
 RCLK  clk_src clk_in 1k
 RRST  rst_src rstb 1k
 
