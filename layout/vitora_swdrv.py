@@ -86,7 +86,7 @@ KINDS = {
     "rppd":    ("rppd",   {"w": "0.5u", "l": "14.06u", "b": "5"}),
     "ptap":    ("ptap1",  {}),
     "ntap":    ("ntap1",  {"w": "1u", "l": "1u"}),
-    "cmim_d":  ("cmim",   {"w": "11.7u", "l": "21.88u"}),
+    "cmim_d":  ("cmim",   {"w": "8.19u", "l": "21.88u"}),
     "cmim_u":  ("cmim",   {"w": "5u", "l": "5u"}),
 }
 
@@ -143,7 +143,7 @@ STRIP_Y = 10.1
 
 RESISTOR = (9.3, 9.3)           # corner of its first stripe
 RESISTOR_STRIPES = 6
-CAP_DELAY = (0.9, 2.0)          # XCD, top plate rc
+CAP_DELAY = (4.41, 2.0)         # XCD, top plate rc; right edge at 12.6
 CAP_UP = (1.5, 26.6)            # XCU, top plate xb
 ISLAND = {"rc": (10.3, 25.6), "xb": (8.45, 29.05)}
 
