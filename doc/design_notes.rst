@@ -384,7 +384,7 @@ gain, and no sense contact shares a wire with the p current.
 The first-cut driver needed a tile of at least 17 x 101 um. XMU1 is now
 four series sections of 0.3/25 um, XRD six PCell stripes of the same 88 um
 effective length, and both cmim lie over the devices on a vdda Metal5
-plane, so the tile is 13.5 x 40.3 um (544 um2, signoff run of the driver's
+plane (XCD was later made smaller, 7.6), so the tile is 13.5 x 40.3 um (544 um2, signoff run of the driver's
 configuration, commit fee3723). Its array writer places 3 rows of 8 tiles,
 108 um wide with a 6 um channel between rows, and that array passes the
 kit's KLayout DRC without density rules (run_drc.py, outside signoff). LVS
@@ -415,7 +415,11 @@ small' at clk_in at fast and at the sf crossing. 20 or 50 fF on clk_in,
 reltol 5e-5, a 10 or 50 ns step ceiling and first-order gear each moved the
 stop to another corner or into the kit cells. Clock edges of ten 0.2 ns
 segments, as in the first gain transient (1.1), ran all eight cases
-(schematic and extraction, four corners).
+(schematic and extraction, four corners). In the first whole run with the
+drawn driver the bench still stopped at typical, 0.6 ns into the reset
+release (at clk_in), and with a 20 ns release it stopped at slow (at rstb).
+The reset is now released in ten segments as well, and the bench runs at
+the three corners and the sf crossing on the extraction.
 
 5 Runs the review asks for
 ==========================
@@ -904,6 +908,26 @@ slow (signoff sim, commit 5ddafd5), miller_third took the loop bench's
 margin to 21.7 degrees (unpatched 69.2) and miller_triple took model_tau to
 945 ns (unpatched 303 ns), with the op-amp and the ring extracted with
 capacitance only.
+
+7.6 Error area over its bound with the drawn driver
+---------------------------------------------------
+
+The first whole run with the drawn op-amp and driver (CI run of commit
+766c459) missed the model bench's error-area row at every corner: -1.69,
+-1.74 and -1.71 ns at typical, slow and fast against 1.6 ns. The op-amp's
+repair had taken the area from -0.32 to about -1.0 ns (7.3 and 2.7), its
+extraction to about -1.38 ns, and the drawn driver, with its longer dead
+time on the extraction, to -1.7 ns. Three runs of the model bench at
+typical on the schematic driver (signoff sim, commit ac9b789 less its fix)
+showed where it comes from: -1.46 ns as drawn, -0.66 ns with the delay
+capacitor at 0.6 of its size, and -1.41 ns without XCG. The area follows
+the dead time, in which both op-amps run open loop, at about 0.1 ns for
+each ns. Fix: XCD at 0.7 of its size (8.19 x 21.88 um, 0.27 pF), drawn
+with the same right edge and tap. On the extraction the dead time is now
+17.1, 19.6 and 15.6 ns at typical, slow and fast, 15.8 ns at the sf
+crossing, and the error area -1.09, -1.08 and -1.18 ns (signoff sim,
+commit ac9b789). The start-up rows and the driver's own configuration
+still pass.
 
 8 Open
 ======
