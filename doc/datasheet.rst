@@ -119,6 +119,37 @@ because the sequencer's flip-flops power up in any state. The bridge must
 not be excited before vdda is up, since a bridge above vdda feeds vdda
 through the input switches.
 
+2.2 Output and the converter
+----------------------------
+
+Each output drives the converter's 2 pF sampling capacitor through its
+sampling switch. A sample that starts from the other polarity's level
+settles within 0.01 % after the times below, from the closing edge of the
+sampling switch, at +40 mV in one held state (acquisition bench, CI run of
+commit 9f86cc8). The converter must acquire for at least 1.9 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Acquisition time to 0.01 %
+     - 1.64 us
+     - 1.89 us
+     - 1.43 us
+
+The offset is not bounded, because the converter's calibration removes it,
+but the converter's range must hold it. Over 20 mismatch samples at typical
+(held bench, same run) the input-referred offset over the rotation has a
+mean of -0.60 mV, a sigma of 2.01 mV and a largest value of -4.35 mV. The
+output offset of the worst state, which a converter that samples single
+states sees, has a mean of -4.2 mV, a sigma of 14.1 mV and a largest value
+of -30.5 mV. With +-350 mV of signal at +-50 mV input, the converter needs
+a differential range of at least +-400 mV.
+
 3 Timing
 ========
 
@@ -223,8 +254,12 @@ state line.
      - about 0.2 %
      - at most 0.6 %, three times that sigma
    * - Input-referred offset
-     - a few uV
-     - reported, removed by the converter's calibration
+     - -0.6 mV, sigma 2.0 mV over mismatch
+     - within +-6.6 mV (the mean and three sigma), removed by the
+       converter's calibration
+   * - Output offset of any one held state
+     - -4.2 mV, sigma 14.1 mV for the worst state
+     - within +-47 mV
 
 The rotating gain is read with test low, as the mean output over a whole
 number of rotations (eight clocks each) at +40 and -40 mV.

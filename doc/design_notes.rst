@@ -932,5 +932,10 @@ still pass.
 8 Open
 ======
 
-No row of the specification is open. The run-time budget of 5.4 is not
-met and stays in the pending list with its measured figures.
+No row of the specification or of the project is open. The whole make test
+of commit 9f86cc8, with the op-amp and the driver drawn, took 410
+CPU-minutes and 62 minutes of wall time on eight cores, within the budget
+that the plan now sets for eight cores (450 and 75 minutes, 35 for one
+bench run, whose longest was a gain run at 28.9), so the run-time row of
+5.4 has left the pending list. The bias, the polarity multiplexer and the
+assembled core are not drawn yet and stay in the pending list.

@@ -134,6 +134,10 @@ def table(run, name="vitora"):
     lines = []
     for row in rows:
         corners = [cell(values.get((row["name"], corner), [])) for corner in CORNERS]
+        samples = values.get((row["name"], "typical"), [])
+        if "samples" in row and "statistic" not in row and samples:
+            largest = max((value for _, value in samples), key=lambda text: abs(float(text)))
+            corners[0] = f"{largest}, largest of {len(samples)}"
         # signoff labels every figure of a configuration of kind models as
         # schematic, so the Source column reads the run's own netlist instead.
         verdict = status.get(row.get("about", row["name"]), "not run")

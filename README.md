@@ -45,50 +45,68 @@ a schematic one, so the column is read from the netlist of each run
 instead.
 
 <!-- results: written by scripts/datasheet.py -->
-Figures of the signoff run of commit f6111d3; polarity 0 / 1 where a row has both.
+Figures of the signoff run of commit 9f86cc8; polarity 0 / 1 where a row has both.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -0.2 to 0.2 % | -0.00357 / -0.00358 |  |  | transistors, ring extracted | met |
-| gain_error | -0.2 to 0.2 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met |
-| gain_extracted | -0.2 to 0.2 % |  | -0.00398 / -0.00398 |  | transistors, ring extracted | met |
-| held_vs_rotating | -0.03 to 0.03 % | 0.00142 / 0.00144 | 0.00188 / 0.00203 | 0.0015 / 0.00152 | transistors, ring extracted | met |
-| supply_current | at most 450 uA | 309.39 / 309.39 |  |  | transistors, ring extracted | met |
-| input_offset | reported | 1.54 / -1.54 | 1.21 / -1.22 | 1.72 / -1.72 | transistors, ring extracted | measured (stretch) |
-| gain_error_tight | -0.05 to 0.05 % | -0.00357 / -0.00358 | -0.00398 / -0.00398 | -0.00557 / -0.00557 | transistors, ring extracted | met (stretch) |
-| held_sigma | at most 0.03 % | 0.00041059 |  |  | transistors, ring extracted | met |
-| state_sigma | reported | 0.19885 |  |  | transistors, ring extracted | measured (stretch) |
-| linearity | at most 0.05 % | 0.00043 | 0.00036 | 0.00055 | transistors, ring extracted | met |
-| phase_margin | at least 55 deg | 77.162 | 79.901 | 72.475 | transistors, ring extracted | met |
-| startup | at most 1 % | 0.0018971 | 0.0019936 | 0.002654 | transistors, schematic | met |
-| model_agreement | -0.02 to 0.02 % | -0.00052 / -0.00049 | -0.00015 / -0.00027 | -0.00037 / -0.00029 | model against transistors, ring extracted | met |
+| function_typical | -0.2 to 0.2 % | -0.00919 / -0.00919 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| gain_error | -0.2 to 0.2 % | -0.00919 / -0.00919 | -0.00956 / -0.00956 | -0.01097 / -0.01097 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| gain_extracted | -0.2 to 0.2 % |  | -0.00956 / -0.00956 |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| held_vs_rotating | -0.03 to 0.03 % | 0.00554 / 0.00557 | 0.00527 / 0.00522 | 0.00653 / 0.00654 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| supply_current | at most 450 uA | 310.02 / 310.02 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| input_offset | reported | 0.85 / -0.85 | 0.55 / -0.55 | 1.13 / -1.13 | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| gain_error_tight | -0.05 to 0.05 % | -0.00919 / -0.00919 | -0.00956 / -0.00956 | -0.01097 / -0.01097 | transistors; op-amp, ring, switch driver extracted, capacitance only | met (stretch) |
+| held_sigma | at most 0.03 % | 0.00034308 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| state_sigma | reported | 0.17661 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| linearity | at most 0.05 % | 0.00096 | 0.00118 | 0.00063 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| phase_margin | at least 55 deg | 65.996 | 69.242 | 61.046 | transistors; op-amp, ring extracted, capacitance only | met |
+| startup | at most 1 % | 0.0022966 | 0.0021141 | 0.0027805 | transistors; op-amp, switch driver extracted, capacitance only | met |
+| model_agreement | -0.02 to 0.02 % | -0.00146 / -0.00093 | -0.00161 / -0.00148 | -0.001 / -0.00026 | model against transistors | met |
 | logic_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 998.69 |  |  | OpenROAD flow | met |
 | flow_hold | at least 0 ns | 0.096334 |  |  | OpenROAD flow | met |
 | flow_route | at most 0 | 0 |  |  | OpenROAD flow | met |
-| rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
-| rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
-| late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors, ring extracted | met |
-| model_tau | at most 430 ns | 255.61 | 299.08 | 213.07 | transistors, ring extracted | met |
-| model_area | -1.6 to 1.6 ns | -0.3023 | -0.3179 | -0.2922 | transistors, ring extracted | met |
-| startup_branch | at most 1 % | 0.18832 | 0.03757 | 0.26364 | transistors, schematic | met |
-| startup_unpowered_bias | at most 1 % | 2.0105e-05 | 8.0483e-08 | 0.0047664 | transistors, schematic | met |
-| startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors, schematic | met |
-| switch_flip | at least 1 | 1 | 1 | 1 | transistors, schematic | met |
-| switch_dead_time_min | at least 10 ns | 20.134 | 23.66 | 17.768 | transistors, schematic | met |
-| switch_dead_time_max | at most 30 ns | 20.14 | 23.675 | 17.78 | transistors, schematic | met |
-| switch_sf_flip | at least 1 | 1 |  |  | transistors, schematic | met |
-| switch_sf_dead_time_min | at least 10 ns | 19.32 |  |  | transistors, schematic | met |
-| switch_sf_dead_time_max | at most 30 ns | 19.331 |  |  | transistors, schematic | met |
+| rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| model_tau | at most 430 ns | 253.52 | 295.34 | 218.4 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| model_area | -1.6 to 1.6 ns | -1.0933 | -1.0759 | -1.176 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| offset_in | reported | -4351.9, largest of 20 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| offset_in_mean | reported | -601.52 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| offset_in_sigma | reported | 2006 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| offset_out | reported | -30.544, largest of 20 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| offset_out_mean | reported | -4.2188 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| offset_out_sigma | reported | 14.073 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
+| startup_branch | at most 1 % | 0.18833 | 0.037572 | 0.26365 | transistors; op-amp, switch driver extracted, capacitance only | met |
+| startup_unpowered_bias | at most 1 % | 2.4486e-05 | 1.0291e-07 | 0.0046825 | transistors; op-amp, switch driver extracted, capacitance only | met |
+| startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors; op-amp, switch driver extracted, capacitance only | met |
+| switch_flip | at least 1 | 1 | 1 | 1 | transistors; switch driver extracted, capacitance only | met |
+| switch_dead_time_min | at least 10 ns | 17.05 | 19.59 | 15.56 | transistors; switch driver extracted, capacitance only | met |
+| switch_dead_time_max | at most 30 ns | 17.06 | 19.593 | 15.57 | transistors; switch driver extracted, capacitance only | met |
+| switch_sf_flip | at least 1 | 1 |  |  | transistors; switch driver extracted, capacitance only | met |
+| switch_sf_dead_time_min | at least 10 ns | 15.8 |  |  | transistors; switch driver extracted, capacitance only | met |
+| switch_sf_dead_time_max | at most 30 ns | 15.81 |  |  | transistors; switch driver extracted, capacitance only | met |
 | seq_gates | at most 0 | 0 | 0 | 0 | gate netlist, transistors | met |
 | gate_netlist | at most 0 | 0 |  |  | gate netlist in Icarus | met |
 | gate_reset | at most 0 | 0 |  |  | gate netlist in Icarus | met |
-| idd_by_corner | reported uA | 309.39 | 231.36 | 486.45 | transistors, ring extracted | reported |
-| spread_ratio | at least 10 | 484.31 |  |  | transistors, ring extracted | recorded (stretch) |
-| ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3397e-08 | 0.0013755 | ring extracted, alone | met |
+| acquisition_time | at most 5 us | 1.6355 | 1.8917 | 1.4328 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
+| idd_by_corner | reported uA | 310.02 | 231.88 | 487.08 | transistors; op-amp, ring, switch driver extracted, capacitance only | reported |
+| spread_ratio | at least 10 | 514.78 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | recorded (stretch) |
+| ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3399e-08 | 0.0013755 | ring extracted, alone, capacitance only | met |
 | ring_drc | clean | no violation |  |  | layout | met |
 | ring_lvs | match | 106 devices and 104 ports match |  |  | layout | met |
+| ring_area | reported um2 | 13983 |  |  | layout | reported |
+| opamp_dc_gain | at least 94 dB | 107.34 | 106.49 | 100.69 | op-amp extracted, alone, capacitance only | met |
+| opamp_drc | clean | no violation |  |  | layout | met |
+| opamp_lvs | match | 27 devices and 6 ports match |  |  | layout | met |
+| opamp_area | reported um2 | 14580 |  |  | layout | reported |
+| swdrv_flip | at least 1 | 1 | 1 | 1 | switch driver extracted, alone, capacitance only | met |
+| swdrv_dead_time_min | at least 10 ns | 17.05 | 19.59 | 15.569 | switch driver extracted, alone, capacitance only | met |
+| swdrv_dead_time_max | at most 30 ns | 17.051 | 19.6 | 15.57 | switch driver extracted, alone, capacitance only | met |
+| swdrv_drc | clean | no violation |  |  | layout | met |
+| swdrv_lvs | match | 27 devices and 6 ports match |  |  | layout | met |
+| swdrv_area | reported um2 | 544.05 |  |  | layout | reported |
 <!-- end of results -->
 
 Three cells are drawn: the ring, the op-amp and the switch driver, which
@@ -163,63 +181,86 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 | vddl | supply | 1.2 V logic |
 | vss | supply | ground and substrate |
 
+## Offset and the converter
+
+The offset is not bounded, because the converter's four-signal calibration
+removes it, but the converter's range must hold it. The held bench gives it
+over the 20 mismatch samples at typical (CI run of commit 9f86cc8, drawn
+cells extracted with capacitance only). The input offset is the mean over
+the eight ring states, which is what the rotating output carries. The
+output offset is that of the state with the largest one, which is what a
+converter that samples single states must hold.
+
+| Figure | Mean | Sigma | Largest of 20 |
+|---|---|---|---|
+| Input-referred offset | -0.60 mV | 2.01 mV | -4.35 mV |
+| Output offset of the worst state | -4.2 mV | 14.1 mV | -30.5 mV |
+
+At +-50 mV the signal spans +-350 mV at the output, so the converter needs
+a differential range of at least +-400 mV, which holds the mean and three
+sigma of the output offset (46 mV).
+
+The converter's sampling capacitor of 2 pF, precharged to the other output
+polarity's level, settles within 0.01 % after 1.64 us at typical, 1.89 us
+at slow and 1.43 us at fast (acquisition bench, same run, at +40 mV), so
+the converter must acquire for at least 1.9 us.
+
 ## Run time
 
-The device count is taken from the netlists by scripts/count_devices.py.
-In the whole-IP transients the sequencer's gate netlist is replaced by its
-RTL co-simulated in Icarus, with a kit buffer at transistor level on each of
-its 50 outputs, so the rotating transient simulates vitora_core and 50
-buffers.
+The device count is taken by scripts/count_devices.py from the schematics
+and from the cell netlist of a gain run, in which signoff puts the drawn
+cells as extracted. The extraction keeps every finger, so the drawn op-amp
+has 84 devices against its 27 schematic lines. In the whole-IP transients
+the sequencer's gate netlist is replaced by its RTL co-simulated in Icarus,
+with a kit buffer at transistor level on each of its 50 outputs, so the
+rotating transient simulates vitora_core and 50 buffers.
 
-| Netlist | Devices |
-|---|---|
-| vitora | 2460 |
-| vitora_core | 1356 |
-| vitora_seq | 1104 |
-
-The same 160 us slice of the rotating transient at typical, on the
-schematic, was run side by side before and after the co-simulated sequencer
-and KLU (benches/gain.py --slice 160e-6, first cut at commit 6864388 against
-this cut).
-
-| Run | CPU |
-|---|---|
-| First cut: gate netlist, ten-segment clock edges, no KLU | 625 s |
-| Co-simulated sequencer and KLU, ten-segment clock edges | 251 s (0.40) |
-| Co-simulated sequencer and KLU, plain 2 ns clock edges | 218 s (0.35) |
-
-The whole gain runs of f6111d3 on the extracted ring took the CPU below
-(held_cpu_s and rotating_cpu_s as printed, both polarities). No rotating
-transient was repeated at a tighter reltol. The held states of the slow
-polarity 1 run were repeated once, and so was one of the 20 samples of the
-held bench.
-
-| Part of one gain run | Typical | Slow | Fast |
+| Netlist | First cut | Schematics now | Simulated in the gain bench |
 |---|---|---|---|
-| Held states | 164, 165 s | 162, 262 s | 155, 153 s |
-| Rotating transient, 602 us | 1239, 1273 s | 1286, 1335 s | 1181, 1229 s |
+| vitora_core | 1356 | 1560 | 1674 |
+| vitora_opamp | 27 | 27 | 84 |
+| vitora_swdrv | 23 | 27 | 27 |
+| vitora_seq | 1104 | 1104 | co-simulated RTL |
 
-The whole `make test` of that commit (`/usr/bin/time bash .ci/run` in a
-fresh clone on eight cores, with an empty HOME and CI=true) took 318
-minutes (19,002 s user and 93 s system) of CPU and 48 minutes of wall time,
-and ended with exit 0, SIGNOFF PASS for vitora and for vitora_ring. The
-benches took the CPU-minutes below, summed over their run folders' times.
+Each layout key was timed before it landed on the 160 us slice of the
+gain transient at slow (make slice, scripts/slice.py), with the key and
+without it, side by side.
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| gain | 6 | 146 |
-| held | 20 | 88 |
-| seq_gates | 3 | 16 |
-| linearity | 3 | 14 |
-| loop | 3 | 11 |
-| model | 3 | 10 |
-| startup | 3 | 3 |
-| flow | 1 | 2 |
-| switch, switch_sf, sequencer | 5 | 1 |
-| faults and the ring's configuration, by difference | | 27 |
+| Slice at slow | With the key | Without it | Ratio |
+|---|---|---|---|
+| ring alone drawn, first-cut op-amp and driver (commit d497326) | 298 s | 300 s | 0.99 |
+| op-amp drawn and repaired (commit fad39f7) | 334 s | 325 s | 1.03 |
+| op-amp and driver drawn (commit 4545f65) | 356 s | 366 s | 0.97 |
 
-This is over the plan's budget of 180 CPU-minutes for the whole run and 15
-for one bench run (one gain run took 22 to 27), so CI would not finish on a
-two-core machine within its 120 minutes. The analysis and the savings that
-were tried are in the design notes (CPU of the whole run). The budget is
-printed as unmet in signoff/pending with these figures.
+Against the first slice, the drawn op-amp and driver cost 1.19 times the
+CPU, so a gain run of 22 to 27 CPU-minutes was expected to take 26 to 32.
+
+The whole `make test` of commit 9f86cc8 (`/usr/bin/time bash .ci/run` in
+a fresh clone on eight cores, with an empty HOME and CI=true) took 410
+minutes of CPU (24,522 s user and 110 s system) and 62 minutes of wall
+time, and ended with exit 0 and SIGNOFF PASS for vitora, vitora_opamp,
+vitora_ring and vitora_swdrv. This is within the budget of the plan for
+eight cores (450 CPU-minutes, 75 minutes of wall time, 35 CPU-minutes for
+one bench run), and over the specification's aim of 30 minutes of wall
+time. A two-core machine would need about three and a half hours. The
+benches took the CPU-minutes below, summed over the wall time of their run
+folders (each run is one ngspice thread).
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| gain | 6 | 168 | 28.9 |
+| held | 20 | 114 | 9.8 |
+| loop | 3 | 24 | 8.8 |
+| linearity | 3 | 17 | 5.7 |
+| seq_gates | 3 | 16 | 5.6 |
+| model | 3 | 14 | 5.2 |
+| acquisition | 3 | 7 | 2.5 |
+| startup | 3 | 6 | 2.1 |
+| flow | 1 | 2 | 1.6 |
+| switch, switch_sf, sequencer and the three drawn cells' own benches | 15 | 2 | 0.2 |
+| faults, extraction and layout checks, by difference | | 42 | |
+
+A gain run took 1,383 to 1,487 s for its rotating transient and 263 to
+292 s for its held states (held_cpu_s and rotating_cpu_s as printed). No
+transient of the gain runs was repeated at a tighter reltol, and two of the
+20 held samples were repeated once.
