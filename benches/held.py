@@ -55,34 +55,33 @@ def state_levels(wave, timing=None):
             for state in range(8)]
 
 
-def held_transfers(path, timing=None):
+def transfers(wave, timing=None):
     """Gain and output offset of each state, from the line through its two levels."""
-    wave = measure.read_wrdata(path, ["vo", "vi"])
-    transfers = []
+    lines = []
     for (out_a, in_a), (out_b, in_b) in state_levels(wave, timing):
         gain = measure.slope(out_a, in_a, out_b, in_b)
-        transfers.append((gain, out_a - gain * in_a))
-    return transfers
+        lines.append((gain, out_a - gain * in_a))
+    return lines
 
 
-def held_gains(path, timing=None):
-    """The eight gains, each the slope between the two levels of its state."""
-    return [gain for gain, _ in held_transfers(path, timing)]
+def held_transfers(path, timing=None):
+    """The eight states' gains and output offsets from a held-deck data file."""
+    return transfers(measure.read_wrdata(path, ["vo", "vi"]), timing)
 
 
 def mean(gains):
     return sum(gains) / len(gains)
 
 
-def offset_report(transfers):
+def offset_report(states):
     """Offsets before calibration: input-referred over the rotation, output-referred of the worst state.
 
     The rotating output averages the eight states, so the input offset is the
     mean of theirs. A converter samples single states, so its range must take
     the state with the largest output offset.
     """
-    offsets_in = [measure.offset_uv(offset, 0.0, gain) for gain, offset in transfers]
-    worst = max((offset for _, offset in transfers), key=abs)
+    offsets_in = [measure.offset_uv(offset, 0.0, gain) for gain, offset in states]
+    worst = max((offset for _, offset in states), key=abs)
     return [f"offset_in_uv = {mean(offsets_in):.2f}",
             f"offset_out_mv = {worst * 1e3:.4f}"]
 
@@ -104,15 +103,15 @@ def main(argv=None):
         polarity = measure.polarity(os.environ.get("SIGNOFF_POLARITY", "0"))
         expected = -7.0 if polarity else 7.0
         if argv == ["--post"]:
-            transfers = held_transfers(os.path.join(folder, "held.data"))
+            states = held_transfers(os.path.join(folder, "held.data"))
         elif argv:
             raise measure.MeasureError(f"unknown arguments {' '.join(argv)}")
         else:
             ngspice.write_spiceinit(folder, root)
-            transfers, cpu, repeats = run(folder, polarity)
+            states, cpu, repeats = run(folder, polarity)
             print(ngspice.source_line(ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"])))
-        print("\n".join(report([gain for gain, _ in transfers], expected)))
-        print("\n".join(offset_report(transfers)))
+        print("\n".join(report([gain for gain, _ in states], expected)))
+        print("\n".join(offset_report(states)))
         if argv:
             return 0
     except measure.MeasureError as error:

@@ -47,11 +47,9 @@ def parameters(path, timing=None):
     wave = measure.read_wrdata(path, ["vo", "vi"])
     t, vo, vi = wave["time"], wave["vo"], wave["vi"]
 
-    gains, offsets = [], []
-    for (out_a, in_a), (out_b, in_b) in held.state_levels(wave, (first, hold)):
-        gain = measure.slope(out_a, in_a, out_b, in_b)
-        gains.append(gain)
-        offsets.append(out_a - gain * in_a)
+    states = held.transfers(wave, (first, hold))
+    gains = [gain for gain, _ in states]
+    offsets = [offset for _, offset in states]
 
     # settling tail after each reversal, as its area over its first value
     taus = []

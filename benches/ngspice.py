@@ -63,8 +63,13 @@ def extracted_cells(netlist):
         if body is None:
             raise measure.MeasureError(f"{netlist} names {name} as extracted but holds no "
                                        "subcircuit of that name")
-        wires = [spice_value(line.split()[3]) for line in body.group(1).splitlines()
-                 if line[:1] in "Rr"]
+        wires = []
+        for line in body.group(1).splitlines():
+            if line[:1] in "Rr":
+                fields = line.split()
+                if len(fields) < 4:
+                    raise measure.MeasureError(f"unparsed resistor in {name}: {line}")
+                wires.append(spice_value(fields[3]))
         with_resistance = any(value < WIRE_OHMS for value in wires)
         cells[name] = "resistance and capacitance" if with_resistance else "capacitance only"
     return cells

@@ -194,6 +194,14 @@ def test_garbled_wire_value_fails(tmp_path):
         ngspice.extracted_cells(str(path))
 
 
+def test_short_resistor_line_fails(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n"
+                    "R0 a b\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        ngspice.extracted_cells(str(path))
+
+
 def test_spice_values_with_scale():
     assert ngspice.spice_value("1.5k") == pytest.approx(1500)
     assert ngspice.spice_value("2meg") == pytest.approx(2e6)

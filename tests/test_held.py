@@ -34,14 +34,14 @@ def test_unequal_state_gains_are_read_in_order(tmp_path):
     gains = [7 * (1 + 0.001 * k) for k in range(8)]
     path = tmp_path / "held.data"
     _write_held(path, gains)
-    assert held.held_gains(str(path)) == pytest.approx(gains, rel=1e-9)
+    assert [gain for gain, _ in held.held_transfers(str(path))] == pytest.approx(gains, rel=1e-9)
 
 
 def test_reversed_levels_give_the_same_slope(tmp_path):
     gains = [7.0 - 0.002 * k for k in range(8)]
     path = tmp_path / "held.data"
     _write_held(path, gains, sign=-1)
-    assert held.held_gains(str(path)) == pytest.approx(gains, rel=1e-9)
+    assert [gain for gain, _ in held.held_transfers(str(path))] == pytest.approx(gains, rel=1e-9)
 
 
 def test_offsets_of_unequal_states(tmp_path):
@@ -77,9 +77,9 @@ def test_short_run_fails(tmp_path):
     path = tmp_path / "held.data"
     path.write_text("time vo vi\n0 0 0\n1e-5 0.28 0.04\n")
     with pytest.raises(measure.MeasureError):
-        held.held_gains(str(path))
+        held.held_transfers(str(path))
 
 
 def test_missing_data_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        held.held_gains(str(tmp_path / "held.data"))
+        held.held_transfers(str(tmp_path / "held.data"))
