@@ -44,7 +44,7 @@ def deck(option="", path=DECK):
     with open(path) as handle:
         lines = handle.read().splitlines()
     head = ["* acquisition of vitora_core's outputs", ngspice.signoff_includes(), option]
-    return "\n".join(head + lines[1:]) + "\n"
+    return "\n".join(head + ngspice.own_cells(lines[1:])) + "\n"
 
 
 # ------------------------------------------------------------------------------

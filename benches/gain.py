@@ -76,7 +76,7 @@ def clock_source(vddl):
 
 def rotating_deck(polarity, vddl, stop, data, option=""):
     _, _, reversal = windows()
-    lines = [
+    lines = ngspice.own_cells([
         "* rotating gain of vitora",
         ngspice.signoff_includes(),
         f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}",
@@ -126,7 +126,7 @@ def rotating_deck(polarity, vddl, stop, data, option=""):
         ".endc",
         ".end",
         "",
-    ]
+    ])
     return "\n".join(lines)
 
 
@@ -231,7 +231,7 @@ def main(argv=None):
             folder, "rotating",
             lambda option: rotating_deck(polarity, vddl, second[1] + 0.5e-6, data, option))
         cells = ngspice.extracted_cells(os.environ["SIGNOFF_NETLIST"])
-        extracted = "vitora_ring" in cells
+        extracted = ngspice.extracted_ring(cells)
         source = ngspice.source_line(cells)
 
         # the model, with parameters from the held states of this run

@@ -30,7 +30,7 @@ def deck(polarity, option="", path=DECK):
     if ".param polarity = 0" not in lines:
         raise measure.MeasureError(f"{path} has no polarity parameter")
     lines = [f".param polarity = {polarity}" if line == ".param polarity = 0" else line
-             for line in lines[1:]]
+             for line in ngspice.own_cells(lines[1:])]
     head = ["* held-state gains of vitora_core", ngspice.signoff_includes(), option]
     return "\n".join(head + lines) + "\n"
 

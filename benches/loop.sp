@@ -42,7 +42,8 @@ Xring    f1 outp sense1 sense2 f2 outn
 XCP      outp  vss  cap_cmim  w=36.5u  l=36.5u
 XCN      outn  vss  cap_cmim  w=36.5u  l=36.5u
 
-* wire loads (estimates, as in the core)
+* Wire loads between the blocks. These are estimates; benches/loop.py puts
+* the extracted core's loads in their place when the run extracts vitora_core.
 CWF1     f1      vss  60f
 CWF2     f2      vss  60f
 CWP      outp    vss  40f

@@ -20,6 +20,13 @@ RETRIES = ("", ".option reltol=5e-5", ".option reltol=2.5e-5")
 # signoff writes this line above a cell that Magic extracted from its layout
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
 
+# a deck's own copy of a project cell
+CELL_INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.sp\s*$", re.I)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.M | re.I)
+
+# Cells whose extraction holds the project's other cells, flat
+PARENTS = ("vitora_core",)
+
 # Wire resistances are ohms to kilohms. signoff ties each floating net to
 # ground through 1e15 ohm, which is no wire.
 WIRE_OHMS = 1e6
@@ -40,6 +47,41 @@ def signoff_includes():
                       f".include {os.environ['SIGNOFF_NETLIST']}"])
 
 
+def read_netlist(netlist):
+    try:
+        with open(netlist) as handle:
+            return handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
+
+
+def netlist_cells(netlist):
+    """Names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in SUBCIRCUIT.findall(read_netlist(netlist))}
+
+
+def own_cells(lines, netlist=None):
+    """Deck lines less the includes of project cells that signoff's netlist holds.
+
+    A level above a drawn cell (vitora_core) comes from the netlist once it is
+    drawn, so the deck's schematic copy must not define it a second time.
+    """
+    held = netlist_cells(netlist or os.environ["SIGNOFF_NETLIST"])
+    kept = []
+    for line in lines:
+        match = CELL_INCLUDE.match(line.strip())
+        if match and match.group(1).lower() in held:
+            kept.append(f"* {match.group(1)} from the signoff netlist")
+        else:
+            kept.append(line)
+    return kept
+
+
+def extracted_ring(cells):
+    """True when the ring is simulated from its extraction, alone or inside a parent."""
+    return any(name in cells for name in ("vitora_ring",) + PARENTS)
+
+
 def spice_value(token):
     """A SPICE number with its scale suffix, such as 1.5k or 1e15."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*",
@@ -51,11 +93,7 @@ def spice_value(token):
 
 def extracted_cells(netlist):
     """The cells that the netlist holds as extracted by Magic, with what was extracted."""
-    try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {netlist}: {error}") from error
+    text = read_netlist(netlist)
     cells = {}
     for match in EXTRACTED.finditer(text):
         name = match.group(1)
@@ -65,7 +103,7 @@ def extracted_cells(netlist):
                                        "subcircuit of that name")
         wires = []
         for line in body.group(1).splitlines():
-            if line[:1] in "Rr":
+            if line.startswith(("R", "r")):
                 fields = line.split()
                 if len(fields) < 4:
                     raise measure.MeasureError(f"unparsed resistor in {name}: {line}")
@@ -84,6 +122,9 @@ def source_line(cells):
         groups.setdefault(extraction, []).append(name)
     parts = [f"{', '.join(names)} extracted by Magic with {extraction}"
              for extraction, names in groups.items()]
+    parents = [name for name in sorted(cells) if name in PARENTS]
+    if parents:
+        parts.append(f"{', '.join(parents)} flat, with its blocks and the wiring between them")
     return f"source: transistors; {'; '.join(parts)}; other cells schematic"
 
 

@@ -142,7 +142,7 @@ def held_gains(run):
 def worst_loop(run):
     worst = None
     for corner in CORNERS:
-        log = os.path.join(run, "spec", "loop", corner, "run.log")
+        log = os.path.join(run, "spec", "loop", corner, "command.log")
         with open(log) as handle:
             for line in handle:
                 match = LOOP_LINE.search(line)

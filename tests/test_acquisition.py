@@ -104,12 +104,15 @@ def test_last_exit_from_the_band_counts(tmp_path):
     assert results[0]["time"] == pytest.approx(2.5e-6, abs=20e-9)
 
 
-def test_deck_takes_the_run_models_and_option(monkeypatch):
+def test_deck_takes_the_run_models_and_option(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* vitora_core, extracted by Magic\n.subckt vitora_core a b\n.ends\n")
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     lines = acquisition.deck(".option reltol=5e-5").splitlines()
-    assert lines[1:4] == [".include /run/header.spice", ".include /run/cells.spice",
+    assert lines[1:4] == [".include /run/header.spice", f".include {netlist}",
                           ".option reltol=5e-5"]
+    assert ".include spice/vitora_core.sp" not in lines
     assert not any(line.startswith("vitora acquisition") for line in lines)
     assert any(line.startswith("wrdata acquisition.data vs vi") for line in lines)
 

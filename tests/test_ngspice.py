@@ -47,3 +47,43 @@ def test_other_failures_are_not_repeated(monkeypatch):
     with pytest.raises(measure.MeasureError):
         ngspice.run_transient("folder", "held", lambda step: step)
     assert len(seen) == 1
+
+
+# ------------------------------------------------------------------------------
+# Cells that signoff's netlist holds
+# ------------------------------------------------------------------------------
+
+DECK_LINES = [".include benches/bridge.inc", ".include spice/vitora_core.sp",
+              ".include spice/vitora.sp", "Xdut a b vitora_core"]
+
+
+def test_deck_keeps_its_core_while_the_netlist_has_only_leaves(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* vitora_ring, extracted by Magic\n.subckt vitora_ring a b\n.ends\n")
+    assert ngspice.own_cells(DECK_LINES, str(netlist)) == DECK_LINES
+
+
+def test_deck_drops_its_core_once_the_netlist_holds_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* vitora_core, extracted by Magic\n.SUBCKT vitora_core a b\n.ends\n")
+    lines = ngspice.own_cells(DECK_LINES, str(netlist))
+    assert lines == [".include benches/bridge.inc", "* vitora_core from the signoff netlist",
+                     ".include spice/vitora.sp", "Xdut a b vitora_core"]
+
+
+def test_deck_filter_fails_without_its_netlist(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        ngspice.own_cells(DECK_LINES, str(tmp_path / "none.spice"))
+
+
+def test_ring_counts_as_extracted_inside_the_core():
+    assert ngspice.extracted_ring({"vitora_ring": "capacitance only"})
+    assert ngspice.extracted_ring({"vitora_core": "capacitance only"})
+    assert not ngspice.extracted_ring({"vitora_opamp": "capacitance only"})
+
+
+def test_source_line_says_the_core_is_flat():
+    line = ngspice.source_line({"vitora_core": "capacitance only"})
+    assert line == ("source: transistors; vitora_core extracted by Magic with capacitance only; "
+                    "vitora_core flat, with its blocks and the wiring between them; "
+                    "other cells schematic")
