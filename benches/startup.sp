@@ -7,9 +7,13 @@
 * Bias with its enable driver and both op-amp loads
 * ------------------------------------------------------------------------------
 
+* The bias currents are read from ammeters on its outputs, and only its ports
+* are probed, since the extraction renames every device.
 .subckt startup_case ctl vcm vddl vdda vdda_bias vss
 XDRV  ctl  en enb vddl vdda vss               vitora_swdrv
-XBIAS en   enb ib1 ib2 vdda_bias vss          vitora_bias
+XBIAS en   enb sink1 sink2 vdda_bias vss      vitora_bias
+VAM1  ib1  sink1 0
+VAM2  ib2  sink2 0
 XOP1  vcm1 vcm1 out1 ib1 vdda vss             vitora_opamp
 XOP2  vcm2 vcm2 out2 ib2 vdda vss             vitora_opamp
 RCM1  vcm  vcm1 10k
@@ -60,7 +64,6 @@ VDDBR vddb_r  0 {vdd}
 VDLR  vddl_r  0 {vddl}
 RENR  vddl_r  ctl_r 100
 XREF  ctl_r vcm vddl_r vdda_r vddb_r 0 startup_case
-.nodeset v(xref.xbias.ngate)=0.9 v(xref.xbias.pgate)={vdd-1.25}
 .nodeset v(xref.en)={vdd} v(xref.enb)=0
 
 * case a, en follows vddl through the ramp
@@ -125,43 +128,38 @@ XSWE  ctl_e vddl_e vdda_e 0 switch_set
 
 * reference operating point
 op
-let iref     = @n.xref.xbias.xmo1.nsg13_hv_nmos[ids]
-let iref2    = @n.xref.xbias.xmo2.nsg13_hv_nmos[ids]
+let iref     = i(v.xref.vam1)
+let iref2    = i(v.xref.vam2)
 let icore    = -i(vddbr)
-let ngate_r  = v(xref.xbias.ngate)
-let pgate_r  = v(xref.xbias.pgate)
-let sense_r  = v(xref.xbias.sense)
+let ib1_r    = v(xref.ib1)
 let en_r     = v(xref.en)
+let enb_r    = v(xref.enb)
 let vdda_r   = v(vdda_r)
 let ibias_ua  = 1e6*iref
 let ib2_ua    = 1e6*iref2
 let idd_core_ua = 1e6*icore
 let idd_bias_ua = 1e6*(icore + iref + iref2)
-let ref_ok   = (iref gt 1u) & (en_r gt 0.9*vdda_r) & (sense_r lt 0.5)
+let ref_ok   = (iref gt 1u) & (iref2 gt 1u) & (en_r gt 0.9*vdda_r) & (enb_r lt 0.1*vdda_r)
 echo "ibias_ua = $&ibias_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "idd_core_ua = $&idd_core_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
-echo "ref_ngate_v = $&ngate_r"
-echo "ref_pgate_v = $&pgate_r"
-echo "ref_sense_v = $&sense_r"
+echo "ref_ib1_v = $&ib1_r"
 echo "ref_ok = $&ref_ok"
 let ihalf    = 0.5*iref
 let ilow     = 0.01*iref
 let vhalf    = 0.5*vdda_r
 set iref_s   = "$&iref"
+set iref2_s  = "$&iref2"
 set ihalf_s  = "$&ihalf"
 set ilow_s   = "$&ilow"
 set vhalf_s  = "$&vhalf"
 set ok_s     = "$&ref_ok"
 
 * supply ramps
-save @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids]
-save @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]
-save @n.xca.xbias.xms3.nsg13_hv_pmos[ids] @n.xca.xbias.xms5.nsg13_hv_nmos[ids]
-save @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] @n.xcb.xbias.xms5.nsg13_hv_nmos[ids]
-save i(vscb) v(xca.en) v(xcb.en) v(xcc.en)
-save @n.xcd.xbias.xmo1.nsg13_hv_nmos[ids] @n.xce.xbias.xmo1.nsg13_hv_nmos[ids]
+save i(v.xca.vam1) i(v.xca.vam2) i(v.xcb.vam1) i(v.xcb.vam2)
+save i(v.xcc.vam1) i(vscb) v(xca.en) v(xcb.en) v(xcc.en)
+save i(v.xcd.vam1) i(v.xce.vam1)
 save v(vdda_d) v(xswd.g1) v(xswd.b1) v(xswd.g2) v(xswd.b2)
 save v(xswd.gs) v(xswd.bs) v(xswd.gx) v(xswd.bx)
 save v(vdda_e) v(xswe.g1) v(xswe.b1) v(xswe.g2) v(xswe.b2)
@@ -171,25 +169,25 @@ save v(xswe.gs) v(xswe.bs) v(xswe.gx) v(xswe.bx)
 * source breakpoint, so the solver still steps finely there.
 tran 10n 80u 0 100n
 
-meas tran a_max max @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
-meas tran a_min min @n.xca.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
-meas tran b_max max @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
-meas tran b_min min @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids] from=50u to=80u
-meas tran a_pull find @n.xca.xbias.xms3.nsg13_hv_pmos[ids] at=80u
-meas tran a_drive find @n.xca.xbias.xms5.nsg13_hv_nmos[ids] at=80u
-meas tran b_pull find @n.xcb.xbias.xms3.nsg13_hv_pmos[ids] at=80u
-meas tran b_drive find @n.xcb.xbias.xms5.nsg13_hv_nmos[ids] at=80u
+meas tran a_max max i(v.xca.vam1) from=50u to=80u
+meas tran a_min min i(v.xca.vam1) from=50u to=80u
+meas tran a2_max max i(v.xca.vam2) from=50u to=80u
+meas tran a2_min min i(v.xca.vam2) from=50u to=80u
+meas tran b_max max i(v.xcb.vam1) from=50u to=80u
+meas tran b_min min i(v.xcb.vam1) from=50u to=80u
+meas tran b2_max max i(v.xcb.vam2) from=50u to=80u
+meas tran b2_min min i(v.xcb.vam2) from=50u to=80u
 * A bias that never starts leaves the turn-on times at -1, so a failed start
 * still gives the settling figures.
 let a_on  = -1
 let b_on  = -1
 let c_off = -1
-meas tran a_on when @n.xca.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
-meas tran b_on when @n.xcb.xbias.xmo1.nsg13_hv_nmos[ids]=$ihalf_s rise=1
+meas tran a_on when i(v.xca.vam1)=$ihalf_s rise=1
+meas tran b_on when i(v.xcb.vam1)=$ihalf_s rise=1
 meas tran b_en when v(xcb.en)=$vhalf_s rise=last
 meas tran c_en when v(xcc.en)=$vhalf_s fall=1
-meas tran c_off when @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids]=$ilow_s fall=last
-meas tran c_ib find @n.xcc.xbias.xmo1.nsg13_hv_nmos[ids] at=80u
+meas tran c_off when i(v.xcc.vam1)=$ilow_s fall=last
+meas tran c_ib find i(v.xcc.vam1) at=80u
 meas tran c_idd find i(vscb) at=80u
 
 * A failed measure or let keeps the value it had, so these start failing.
@@ -197,8 +195,10 @@ let d_ib     = 1
 let e_ib     = 1
 let d_closed = 1000
 let e_closed = 1000
-meas tran d_ib max @n.xcd.xbias.xmo1.nsg13_hv_nmos[ids] from=0 to=80u
-meas tran e_ib max @n.xce.xbias.xmo1.nsg13_hv_nmos[ids] from=0 to=80u
+* The ammeter also carries the charge of the ib1 node while vdda ramps, 10 to
+* 20 nA on the extraction, so these are upper bounds of the bias current.
+meas tran d_ib max i(v.xcd.vam1) from=0 to=80u
+meas tran e_ib max i(v.xce.vam1) from=0 to=80u
 
 * A switch counts as closed if its nmos gate rises above half of vdda or its
 * pmos gate falls below it. The count starts once vdda passes 0.5 V, since
@@ -216,9 +216,14 @@ let e_closed = vecmax(e_on_1) + vecmax(e_on_2) + vecmax(e_on_s) + vecmax(e_on_x)
 
 * figures
 let iref = $iref_s
+let iref2 = $iref2_s
 let ref_ok = $ok_s
-let err_a = max(abs(a_max - iref), abs(a_min - iref))/iref
-let err_b = max(abs(b_max - iref), abs(b_min - iref))/iref
+let err_a1 = max(abs(a_max - iref), abs(a_min - iref))/iref
+let err_a2 = max(abs(a2_max - iref2), abs(a2_min - iref2))/iref2
+let err_b1 = max(abs(b_max - iref), abs(b_min - iref))/iref
+let err_b2 = max(abs(b2_max - iref2), abs(b2_min - iref2))/iref2
+let err_a = max(err_a1, err_a2)
+let err_b = max(err_b1, err_b2)
 let settle_a_pct = 100*err_a
 let settle_b_pct = 100*err_b
 let settle_err_pct = 100*max(err_a, err_b)
@@ -227,17 +232,11 @@ let settle_err_pct = 100*max(err_a, err_b)
 if ref_ok eq 0
   let settle_err_pct = 1000
 end
-let istart_a = abs(a_pull) + abs(a_drive)
-let istart_b = abs(b_pull) + abs(b_drive)
-let istart_end_ua = 1e6*max(istart_a, istart_b)
-let istart_ratio_pct = 100*max(istart_a, istart_b)/iref
 let ioff_ua = 1e6*c_ib
 let idd_off_ua = -1e6*c_idd
 echo "settle_a_pct = $&settle_a_pct"
 echo "settle_b_pct = $&settle_b_pct"
 echo "settle_err_pct = $&settle_err_pct"
-echo "istart_end_ua = $&istart_end_ua"
-echo "istart_ratio_pct = $&istart_ratio_pct"
 if a_on gt 0
   let t_on_a_us = 1e6*a_on
   echo "t_on_a_us = $&t_on_a_us"
