@@ -3,9 +3,6 @@ vitora_opamp DC gain into the differential load, fed from vitora_bias
 * opamp_gain.sp   Open-loop DC gain of the op-amp at three output currents
 * ==============================================================================
 
-* vitora_bias is not drawn yet, so the deck reads its schematic.
-.include $ROOT/spice/vitora_bias.sp
-
 .param vcm   = 1.25
 .param swing = 0.175
 

@@ -87,10 +87,10 @@ ROWS = [
 
     # weak pull-up, 50 um of gate in two halves in series
     [("tap", "vdda"),
-     ("XMS3b", "p", 0.3, 25, "drop", "mid", "ngate"),
+     ("XMS3B", "p", 0.3, 25, "drop", "mid", "ngate"),
      ("tap", "vdda")],
     [("tap", "vdda"),
-     ("XMS3a", "p", 0.3, 25, "mid", "sense", "ngate"),
+     ("XMS3A", "p", 0.3, 25, "mid", "sense", "ngate"),
      ("tap", "vdda")],
 ]
 
