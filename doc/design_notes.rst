@@ -929,7 +929,53 @@ crossing, and the error area -1.09, -1.08 and -1.18 ns (signoff sim,
 commit ac9b789). The start-up rows and the driver's own configuration
 still pass.
 
-8 Open
+8 Drawn bias, multiplexer and core
+==================================
+
+8.1 Bias layout
+---------------
+
+The first drawn bias shorted vdda to vss in LVS, because the row of vias
+that joins the vss rail to the p-tap ring started on the corner of the
+n-tap ring. The vias now span the p-tap ring only. The same draft failed
+DRC on the minimum Metal1 and Metal2 area of lone via pads and on a Metal3
+strap drawn from a resistor head above its track, so the pads are 0.42 um
+and the straps span both ends. XMS3's 50 um gate does not fit a 60 um cell,
+so it is two 25 um halves in series. The schematic now splits its devices
+as drawn (XMN2 as four units, XMP1 and XMP2 in halves, XR1 in two 28 um
+halves), which moved the bias current from 10.02 to 9.95 uA at typical and
+from 15.83 to 15.59 uA at fast (bias bench, schematic).
+
+8.2 Start-up branch behind the extraction
+-----------------------------------------
+
+The start-up bench read the bias through device probes, which the
+extraction renames. Its currents now come from ammeters on ib1 and ib2 and
+its checks from ports. The start-up branch's own current cannot be read
+that way: the bias's supply current less its two outputs differs from the
+branch current by 6.7 to 7.8 % of the bias through the output mirror's
+drain voltage alone (schematic operating points at the three corners),
+against a 1 % limit. The startup_branch row therefore runs its own deck
+on the bias schematic, with the op-amps and drivers extracted, and its
+source line says so. The ammeters also carry each output node's charging
+current during the ramp (10 to 20 nA), so startup_unpowered_bias is now an
+upper bound, 0.06 to 0.24 % against 1 %.
+
+8.3 Multiplexer layout
+----------------------
+
+The multiplexer is eight single-finger switches, one column a path, inside
+a p-tap and an n-tap ring (25.6 x 35.6 um). DRC first failed on NW.e1,
+because a well tap under thick oxide needs 0.62 um of well around it, and
+on M1.b at the corners of the PCell tap strips, so the tap was moved in and
+each ring got one Metal1 frame. The first extraction coupled a1 to inp with
+2.56 fF and to inn with 1.59 fF, because the track order put each output
+beside one input. Two vss shield tracks between the inputs and the outputs
+bring this to 1.60 and 1.58 fF for a1 and 1.38 and 1.53 fF for a2 (signoff
+run of the multiplexer's configuration, capacitance only). The wire-load
+estimates CWA1 and CWA2 have left the schematic.
+
+9 Open
 ======
 
 No row of the specification or of the project is open. The whole make test
