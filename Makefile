@@ -58,6 +58,13 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
+# The core places its leaves' GDS and writes its LEF abstract beside.
+CORE_LEAVES := $(patsubst %,build/gds/vitora_%.gds,ring opamp swdrv bias polmux)
+
+build/gds/vitora_core.gds: layout/vitora_core.py $(CORE_LEAVES)
+	mkdir -p build/gds build/lef
+	$(PYTHON_EXE) $< $@ --lef build/lef/vitora_core.lef
+
 # ------------------------------------------------------------------------------
 # Sequencer through the stock flow
 # ------------------------------------------------------------------------------

@@ -101,25 +101,4 @@ Xd_sn_5  c_sn_5 sn_g5 sn_b5 vddl vdda vss vitora_swdrv
 Xd_sn_6  c_sn_6 sn_g6 sn_b6 vddl vdda vss vitora_swdrv
 Xd_sn_7  c_sn_7 sn_g7 sn_b7 vddl vdda vss vitora_swdrv
 
-* ------------------------------------------------------------------------------
-* Wire loads (estimates)
-* ------------------------------------------------------------------------------
-
-* Routes between the op-amps, the polarity multiplexer and the ring pins.
-* The ring's own wiring comes from its extracted layout.
-Cw_f1    f1    vss  20f
-Cw_f2    f2    vss  20f
-Cw_s1    s1    vss  10f
-Cw_s2    s2    vss  10f
-Cw_a1    a1    vss  20f
-Cw_a2    a2    vss  20f
-
-* Driver outputs to the bias enable and the polarity multiplexer's gates
-Cw_ben   bias_en   vss  5f
-Cw_benb  bias_enb  vss  5f
-Cw_gs    gs        vss  10f
-Cw_bs    bs        vss  10f
-Cw_gx    gx        vss  10f
-Cw_bx    bx        vss  10f
-
 .ends vitora_core
