@@ -187,13 +187,11 @@ def read_cell(layout, name):
     source = pya.Layout()
     source.read(str(GDS / f"{name}.gds"))
     top = source.top_cell()
-    for index in list(top.each_child_cell()):
-        child = source.cell(index)
-        child.name = f"{name}__{child.name}"
+
+    # PCell variants of two leaves may share a name, so each leaf's go apart
     for index in top.called_cells():
         child = source.cell(index)
-        if not child.name.startswith(f"{name}__"):
-            child.name = f"{name}__{child.name}"
+        child.name = f"{name}__{child.name}"
     cell = layout.create_cell(name)
     cell.copy_tree(top)
     return cell
