@@ -87,10 +87,10 @@ ROWS = [
 
     # weak pull-up, 50 um of gate in two halves in series
     [("tap", "vdda"),
-     ("XMS3b", "p", 0.3, 25, "drop", "mid", "ngate"),
+     ("XMS3B", "p", 0.3, 25, "drop", "mid", "ngate"),
      ("tap", "vdda")],
     [("tap", "vdda"),
-     ("XMS3a", "p", 0.3, 25, "mid", "sense", "ngate"),
+     ("XMS3A", "p", 0.3, 25, "mid", "sense", "ngate"),
      ("tap", "vdda")],
 ]
 
@@ -410,7 +410,7 @@ def build(output):
         if net in TOP_PORTS:
             high = edge[3]
         if net in BOTTOM_PORTS:
-            low = edge[1]
+            low = edge[1] + WIRE / 2
         canvas.rect("Metal3", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high)
         if net in TOP_PORTS:
             canvas.label("Metal3.pin", net, x - WIRE / 2, edge[3] - 1.0, x + WIRE / 2, edge[3])
@@ -435,6 +435,9 @@ def build(output):
         canvas.via("Via2", x, ring_y, "Metal2", "Metal3")
         low, high = min(ends[net] + [ring_y]), max(ends[net] + [ring_y])
         canvas.rect("Metal3", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+
+    # lower left corner to the origin
+    cell.transform(pya.DTrans(-edge[0], -edge[1]))
 
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))

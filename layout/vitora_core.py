@@ -126,15 +126,14 @@ BUS = 0.3
 TAPS = {"f1": 210.8, "f2": 206.0, "s1": 216.6, "s2": 211.6, "sp": 158.3, "sn": 157.3}
 
 # Top right: polarity multiplexer and bias, turned by 180 degrees, and the
-# three drivers of the bias enable and the polarity, mirrored
-POLMUX = (163.1, 365.0)         # origin; cell spans x - 25.6 .. x, y - 35.6 .. y
-BIAS = (218.0, 360.6)           # origin; cell spans x - 51.98 .. x + 6.1, y - 45.4 .. y + 6.35
+# three drivers of the bias enable and the polarity, mirrored. Their pins are
+# read from the labels of their GDS.
+POLMUX = (137.5, 329.4)         # lower left corner as placed
+BIAS = (166.02, 315.2)
 SIDE_DRIVERS = {"polx": 137.5, "pols": 151.0, "en": 166.0}
 SIDE_TARGETS = {("polx", "g"): "gx", ("polx", "gb"): "bx", ("pols", "g"): "gs",
                 ("pols", "gb"): "bs", ("en", "g"): "en", ("en", "gb"): "enb"}
-POLMUX_GATES = {"bs": 5.6, "gs": 9.05, "gx": 15.05, "bx": 19.98}
-BIAS_ENABLES = {"en": 45.88, "enb": 44.68}
-BIAS_OUTPUTS = {"i1": 41.08, "i2": 43.48}
+BIAS_OUTPUTS = {"i1": "ib1", "i2": "ib2"}
 
 
 # ------------------------------------------------------------------------------
@@ -182,11 +181,37 @@ class Canvas:
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(pya.DText(text, where))
 
 
-def read_cell(layout, name):
+class Leaf:
+    """A drawn cell copied into the core's layout, with its outline and pin labels."""
+
+    def __init__(self, layout, name):
+        source = pya.Layout()
+        source.read(str(GDS / f"{name}.gds"))
+        top = source.top_cell()
+        self.box = top.dbbox()
+        self.pins = {}
+        for index in source.layer_indexes():
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    self.pins[shape.dtext.string] = shape.dtext.trans.disp.to_p()
+        self.cell = copy_cell(layout, name, source, top)
+        self.trans = pya.DCplxTrans()
+
+    def turned(self, corner):
+        """Turn by 180 degrees with the lower left corner at corner."""
+        self.trans = pya.DCplxTrans(1.0, 180, False, corner[0] + self.box.right,
+                                    corner[1] + self.box.top)
+        return self.trans
+
+    def pin(self, name):
+        return self.trans * self.pins[name]
+
+    def outline(self):
+        return self.trans * self.box
+
+
+def copy_cell(layout, name, source, top):
     """Copy a drawn cell's GDS into the core's layout under its own name."""
-    source = pya.Layout()
-    source.read(str(GDS / f"{name}.gds"))
-    top = source.top_cell()
 
     # PCell variants of two leaves may share a name, so each leaf's go apart
     for index in top.called_cells():
@@ -383,42 +408,42 @@ def draw_buses(core):
 # ------------------------------------------------------------------------------
 
 def draw_side(core, top_canvas, tile, bias, polmux):
-    px, py = POLMUX
-    bx, by = BIAS
-    place(core.cell, polmux, pya.DCplxTrans(1.0, 180, False, px, py))
-    place(core.cell, bias, pya.DCplxTrans(1.0, 180, False, bx, by))
+    place(core.cell, polmux.cell, polmux.turned(POLMUX))
+    place(core.cell, bias.cell, bias.turned(BIAS))
+    mux, box = polmux.outline(), bias.outline()
 
     # multiplexer outputs to their bus lines, inputs up to Metal5 and out
-    a_y = {"a1": py - 15.0, "a2": py - 15.8}
-    for net, y in a_y.items():
-        core.hwire("Metal3", BUS_X[net], px - 25.6 + 0.5, y, 0.3)
-        core.via(3, BUS_X[net], y)
-        core.vwire("Metal4", BUS_X[net], y, opamp_pin("op1" if net == "a1" else "op2", "inp")[1], BUS, 0.0)
-    for name, y in (("inp", py - 14.2), ("inn", py - 16.6)):
-        core.hwire("Metal3", px - 0.5, px + 1.0, y, 0.3)
-        core.via(3, px + 1.0, y, 5)
-        core.rect("Metal5", px + 1.0, y - 0.2, WIDTH, y + 0.2)
-        core.label("Metal5.pin", name, WIDTH - 0.8, y - 0.2, WIDTH, y + 0.2)
+    for net in ("a1", "a2"):
+        pin = polmux.pin(net)
+        core.hwire("Metal3", BUS_X[net], pin.x, pin.y, 0.3)
+        core.via(3, BUS_X[net], pin.y)
+        core.vwire("Metal4", BUS_X[net], pin.y, opamp_pin("op1" if net == "a1" else "op2", "inp")[1], BUS, 0.0)
+    for name in ("inp", "inn"):
+        pin = polmux.pin(name)
+        core.hwire("Metal3", pin.x, mux.right + 1.0, pin.y, 0.3)
+        core.via(3, mux.right + 1.0, pin.y, 5)
+        core.rect("Metal5", mux.right + 1.0, pin.y - 0.2, WIDTH, pin.y + 0.2)
+        core.label("Metal5.pin", name, WIDTH - 0.8, pin.y - 0.2, WIDTH, pin.y + 0.2)
 
     # bias outputs down and across to their bus lines
-    for k, (net, offset) in enumerate(BIAS_OUTPUTS.items()):
-        x = bx - offset
+    for k, (net, name) in enumerate(BIAS_OUTPUTS.items()):
+        x = bias.pin(name).x
         y = OPAMP_Y["op1"] + 120.0 + 4.0 + 2.0 * k
-        core.vwire("Metal3", x, by - 45.4 + 0.5, y, 0.3, 0.15)
+        core.vwire("Metal3", x, box.bottom + 0.5, y, 0.3, 0.15)
         core.hwire("Metal3", BUS_X[net], x, y, 0.3, 0.15)
         core.via(3, BUS_X[net], y)
         core.vwire("Metal4", BUS_X[net], y, opamp_pin("op1" if net == "i1" else "op2", "ibias")[1], BUS, 0.0)
 
     # supplies: multiplexer to the bus lines, bias to the right rails
-    core.rect("Metal1", BUS_X["vss"], py - 0.8, px - 25.0, py)
-    core.via(1, BUS_X["vss"], py - 0.4, 4)
-    core.rect("Metal1", BUS_X["vdda"], py - 35.6, px - 25.0, py - 34.8)
-    core.via(1, BUS_X["vdda"], py - 35.2, 4)
+    core.rect("Metal1", BUS_X["vss"], mux.top - 0.8, mux.left + 0.6, mux.top)
+    core.via(1, BUS_X["vss"], mux.top - 0.4, 4)
+    core.rect("Metal1", BUS_X["vdda"], mux.bottom, mux.left + 0.6, mux.bottom + 0.8)
+    core.via(1, BUS_X["vdda"], mux.bottom + 0.4, 4)
     right = {net: WIDTH - sum(RAILS[net]) / 2 for net in RAILS}
-    core.rect("Metal2", bx + 5.0, by - 45.4 + 0.5, right["vdda"] + 0.2, by - 45.4 + 2.1)
-    core.via(2, right["vdda"], by - 45.4 + 1.3)
-    core.rect("Metal2", bx + 5.0, by + 3.0, right["vss"] + 0.2, by + 5.6)
-    core.via(2, right["vss"], by + 4.3)
+    core.rect("Metal2", box.right - 1.1, box.bottom + 0.5, right["vdda"] + 0.2, box.bottom + 2.1)
+    core.via(2, right["vdda"], box.bottom + 1.3)
+    core.rect("Metal2", box.right - 1.1, box.top - 3.2, right["vss"] + 0.2, box.top - 0.6)
+    core.via(2, right["vss"], box.top - 1.9)
 
     # three drivers, mirrored as the top array, outputs down to their gates
     jogs = {}
@@ -426,10 +451,7 @@ def draw_side(core, top_canvas, tile, bias, polmux):
         place(core.cell, tile, top_canvas.trans * pya.DCplxTrans(left, 0.0))
         for pin, offset in (("g", TILE_G), ("gb", TILE_GB)):
             target = SIDE_TARGETS[(name, pin)]
-            if target in POLMUX_GATES:
-                target_x = px - POLMUX_GATES[target]
-            else:
-                target_x = bx - BIAS_ENABLES[target]
+            target_x = (polmux if target in polmux.pins else bias).pin(target).x
             jogs[(name, pin)] = (left + offset, target_x)
     levels = channel_levels(jogs, 4)
     for key, (pin_x, target_x) in jogs.items():
@@ -440,12 +462,13 @@ def draw_side(core, top_canvas, tile, bias, polmux):
         top_canvas.centred("Via2", target_x, y, CUT, CUT)
         target = SIDE_TARGETS[key]
         core_y = top_canvas.trans * pya.DPoint(0, y)
-        if target in POLMUX_GATES:
-            core.vwire("Metal3", target_x, py - 0.4, core_y.y, 0.3, 0.25)
-            core.centred("Via2", target_x, py - 0.4, CUT, CUT)
-            core.centred("Metal2", target_x, py - 0.4, 0.3, 0.5)
+        if target in polmux.pins:
+            gate = polmux.pin(target)
+            core.vwire("Metal3", target_x, gate.y, core_y.y, 0.3, 0.25)
+            core.centred("Via2", target_x, gate.y, CUT, CUT)
+            core.centred("Metal2", target_x, gate.y, 0.3, 0.5)
         else:
-            core.vwire("Metal3", target_x, by + 6.35 - 0.5, core_y.y, 0.3, 0.25)
+            core.vwire("Metal3", target_x, box.top - 0.5, core_y.y, 0.3, 0.25)
 
     # their inputs up into the outer channel, then left to the edge
     pins = []
@@ -579,13 +602,13 @@ def build(output, lef):
     layout.dbu = 0.001
     cell = layout.create_cell("vitora_core")
     core = Canvas(layout, cell)
-    leaves = {name: read_cell(layout, name) for name in
+    leaves = {name: Leaf(layout, name) for name in
               ("vitora_ring", "vitora_swdrv", "vitora_opamp", "vitora_bias", "vitora_polmux")}
-    tile = leaves["vitora_swdrv"]
+    tile = leaves["vitora_swdrv"].cell
 
-    place(cell, leaves["vitora_ring"], pya.DCplxTrans(RX, RY))
+    place(cell, leaves["vitora_ring"].cell, pya.DCplxTrans(RX, RY))
     for name in ("op1", "op2"):
-        place(cell, leaves["vitora_opamp"], pya.DCplxTrans(1.0, 90, False, OPAMP_X, OPAMP_Y[name]))
+        place(cell, leaves["vitora_opamp"].cell, pya.DCplxTrans(1.0, 90, False, OPAMP_X, OPAMP_Y[name]))
 
     # switch rows and their arrays; the ring canvas keeps the core's x
     ring = core.moved(pya.DCplxTrans(0.0, RY))

@@ -72,13 +72,14 @@ VDDA_RAIL = (34.2, HEIGHT)
 N_RING = (0.4, 1.2, 25.2, 35.0)         # outer edges of the n-tap ring
 P_RING = (2.9, 3.7, 22.7, 32.5)         # outer edges of the p-tap ring
 RING = 1.0
-CONTENT = (4.9, 5.7, 20.7, 30.5)        # inside the p-tap ring, the pmos well
+CONTENT = (4.9, 5.7, 20.7, 30.5)        # inside the p-tap ring
 
 NMOS_Y = 9.4
 PMOS_Y = 17.8
 NMOS_BUSES = {"gx": 6.4, "gs": 7.2}
 PMOS_BUSES = {"bs": 27.4, "bx": 28.2}
-TRACKS = {"inp": 14.2, "a1": 15.0, "a2": 15.8, "inn": 16.6}
+TRACKS = {"inp": 13.4, "a1": 15.0, "a2": 15.8, "inn": 17.4}
+SHIELDS = [14.2, 16.6]          # vss between the inputs and the outputs
 WELL_TAP_Y = 28.8
 
 # gate pins on the bottom edge, supply straps across the rings
@@ -219,6 +220,16 @@ def build(output):
         else:
             canvas.rect("Metal3", span[0], y - WIRE / 2, WIDTH, y + WIRE / 2)
             canvas.label("Metal3.pin", net, WIDTH - 1.0, y - WIRE / 2, WIDTH, y + WIRE / 2)
+
+    # The shields keep each output's coupling to inp and to inn alike, since
+    # without them a1 would lie beside inp and a2 beside inn.
+    ring_x = (P_RING[0] + RING / 2, P_RING[2] - RING / 2)
+    for y in SHIELDS:
+        canvas.horizontal("Metal3", ring_x[0], ring_x[1], y)
+        for x in ring_x:
+            canvas.via("Via1", x, y, "Metal1", "Metal2")
+            canvas.via("Via2", x, y, "Metal2", "Metal3")
+            canvas.rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # gate buses and their pins on the bottom edge
     for net, y in list(NMOS_BUSES.items()) + list(PMOS_BUSES.items()):
