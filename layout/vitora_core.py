@@ -53,7 +53,6 @@ AXIS = 77.6                     # the bottom row mirrors the top about AXIS / 2
 GATE_LEVEL = 83.65              # g pins under the nmos, top row
 BULK_LEVEL = 91.95              # b pins over the pmos, top row
 STACK_SHIFT = 0.45              # g right of the node strap, b left of the bus strap
-RING_BOX = (-4.6, -20.4, 113.5, 98.0)
 JOINER = 108.25                 # centre of the f1 joiner, one more um for each type
 VDDA_JOINER = -4.1
 VSS_JOINER = -2.1
@@ -91,7 +90,6 @@ PITCH = TILE_HEIGHT + CHANNEL
 LEVEL = 0.5                     # wire pitch in the channels
 WIRE = 0.26
 OUT_LEVELS = 6
-IN_LEVELS = 11                  # 8 inputs and, in the top array, en, pols and polx
 
 # Track centres kept clear of the tile's Metal4 pads (x 1.1, 8.45, 10.3) and,
 # where a track starts, of the output stubs (7.9, 11.75)
@@ -106,8 +104,8 @@ TRACK = 0.24
 GUARD = (0.5, 1.5)              # p-tap ring, from each edge
 RAILS = {"vss": (2.0, 3.2), "vddl": (3.6, 4.8), "vdda": (5.2, 6.4)}
 RX, RY = 11.6, 174.0            # ring origin
-BOTTOM_ARRAY = (RX + 7.0, 13.5)         # x offset in the ring, row 0 base
-TOP_ARRAY = (RX - 4.0, 412.1)           # mirrored
+BOTTOM_ARRAY = (RX + 7.0, 13.5)         # left edge, foot of row 0
+TOP_ARRAY = (RX - 4.0, 412.1)           # mirrored, so row 0 hangs from here
 WIDTH = 258.2
 HEIGHT = 425.0
 
@@ -605,6 +603,8 @@ def build(output, lef):
     leaves = {name: Leaf(layout, name) for name in
               ("vitora_ring", "vitora_swdrv", "vitora_opamp", "vitora_bias", "vitora_polmux")}
     tile = leaves["vitora_swdrv"].cell
+    for pin, x in OPAMP_PINS.items():
+        assert abs(leaves["vitora_opamp"].pins[pin].x - x) < 1e-6, f"op-amp pin {pin} moved"
 
     place(cell, leaves["vitora_ring"].cell, pya.DCplxTrans(RX, RY))
     for name in ("op1", "op2"):
