@@ -389,9 +389,8 @@ finding in the same form.
 
 The plan's steps for drawing the op-amp, the switch driver, the bias, the
 polarity multiplexer and the assembled core were reviewed against the
-specification and the measured run times. The rows below cover the parts
-that are built. P6 and P7 concern the assembled core and get their rows
-with it.
+specification and the measured run times. Every part that they concern
+is now built, so each finding has its row below.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +401,34 @@ with it.
      - Severity
      - Fix
      - Test or run
+   * - P6
+     - The gain, held and model benches included spice/vitora_core.sp
+       themselves and matched only the extracted ring, so a drawn core
+       would have run as a schematic and extracted_err_pct would not have
+       printed.
+     - high
+     - vitora_core is listed with its layout, and the benches that
+       instantiate it (gain, held, model, acquisition) list it as their
+       cell. ngspice.own_cells drops a deck's own copy of a cell that the
+       netlist holds, and extracted_err_pct prints when the ring is
+       extracted alone or inside the core. The source line names the core
+       and says that it is flat, with its blocks.
+     - unit tests in tests/test_ngspice.py (own_cells, extracted_ring,
+       the source line) and tests/test_acquisition.py; gain_extracted on
+       the extracted core at slow in the whole run.
+   * - P7
+     - Listing the core alone would have put the loop, start-up and switch
+       benches back on schematics, and the loop bench's bus loads would
+       never have seen the core's wiring.
+     - high
+     - The leaf cells keep their layout keys beside the core's. The loop
+       bench became a command bench (benches/loop.py) that reads each bus
+       net's capacitance from the core's extraction, less what the ring,
+       op-amp and multiplexer extractions already hold on their ports,
+       and puts it in place of the estimates.
+     - tests/test_loop.py (loads from a cut-down netlist, a lighter core
+       and a missing net fail); the loop bench's printed load_*_ff lines
+       and source line in the whole run.
    * - P8
      - The extraction renames every device, so device probes void a run on
        a drawn cell, and a vds - vdsat row on the extracted op-amp has no
@@ -409,11 +436,15 @@ with it.
      - high
      - Benches on drawn cells read ports and nets only. The op-amp's
        saturation margins are a schematic record, and its DC gain row
-       guards them on the extraction. The start-up bench's probes into the
-       bias stay until the bias is drawn.
+       guards them on the extraction. The start-up bench reads the bias
+       from ammeters on ib1 and ib2 and checks ports only. The start-up
+       branch current has no port measurement within 1 % (design notes,
+       Section 8.2), so startup_branch runs its own deck on the bias
+       schematic and says so.
      - opamp_dc_gain of the op-amp's configuration and the dead-time rows
        of the driver's, both on their extractions; make saturation on the
-       schematic.
+       schematic; the bias's own start-up row and the start-up bench's rows
+       on the extracted bias.
    * - P9
      - Each finger and unit becomes its own simulated device, so the gain
        runs grow by 10 to 20 % against the CPU budget.

@@ -26,7 +26,9 @@ import measure  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 
 # The drawn cells, each judged alone in a configuration of its own
-DRAWN = {"vitora_ring": "ring", "vitora_opamp": "op-amp", "vitora_swdrv": "switch driver"}
+DRAWN = {"vitora_ring": "ring", "vitora_opamp": "op-amp", "vitora_swdrv": "switch driver",
+         "vitora_bias": "bias", "vitora_polmux": "polarity multiplexer",
+         "vitora_core": "core"}
 README_START = "<!-- results: written by scripts/datasheet.py -->"
 README_END = "<!-- end of results -->"
 
@@ -58,16 +60,20 @@ def netlist_source(cells):
     """Source of a transistor figure from the cells that its netlist holds extracted."""
     if not cells:
         return "transistors, schematic"
-    names = ", ".join(DRAWN.get(name, name) for name in sorted(cells))
-    extractions = sorted(set(cells.values()))
-    return f"transistors; {names} extracted, {' and '.join(extractions)}"
+    extractions = " and ".join(sorted(set(cells.values())))
+    leaves = sorted(name for name in cells if name != "vitora_core")
+    if "vitora_core" in cells and not leaves:
+        return f"transistors; core extracted flat with its blocks, {extractions}"
+    names = ", ".join(DRAWN.get(name, name) for name in leaves)
+    text = f"transistors; {names} extracted, {extractions}"
+    if "vitora_core" in cells:
+        text += "; bus loads from the core's extraction"
+    return text
 
 
 def source(run, row, name="vitora"):
     """Where a row's figure comes from: model, schematic or extracted cells."""
     bench = row["figure"].split(".")[0]
-    if name in DRAWN:
-        return f"{DRAWN[name]} extracted, alone, capacitance only"
     if row["name"] == "model_agreement":
         return "model against transistors"
     if bench == "sequencer":
@@ -76,13 +82,18 @@ def source(run, row, name="vitora"):
         return "OpenROAD flow"
     if bench == "seq_gates":
         return "gate netlist, transistors"
+    if bench == name:
+        return "layout"
     folder = os.path.join(run, "spec", bench)
     if not os.path.isdir(folder):
         return "not run"
     for entry in sorted(os.listdir(folder)):
         cells = os.path.join(folder, entry, "cells.spice")
         if os.path.isfile(cells):
-            return netlist_source(ngspice.extracted_cells(cells))
+            text = netlist_source(ngspice.extracted_cells(cells))
+            if bench == "startup_branch":
+                text += "; bias schematic"
+            return text
     return "not run"
 
 
@@ -178,8 +189,8 @@ def supply(run, origin):
             + corners + [origin, "reported"]]
 
 
-def layout_checks(run, name):
-    """DRC and LVS of a drawn cell, and its area."""
+def layout_checks(run, name, rows=()):
+    """DRC and LVS of a drawn cell, and its area where no row of its own gives it."""
     with open(os.path.join(run, "report.json")) as handle:
         report = json.load(handle)
     short = name.replace("vitora_", "")
@@ -192,7 +203,7 @@ def layout_checks(run, name):
         lines.append([f"{short}_{check}", about, "clean" if check == "drc" else "match",
                       text, "", "", "layout", verdict])
     area = report["figures"].get(f"{name}.area_um2")
-    if area is not None:
+    if area is not None and f"{short}_area" not in {line[0] for line in rows}:
         lines.append([f"{short}_area", f"Area of the drawn {DRAWN[name]}", "reported um2",
                       number(str(area)), "", "",
                       "layout", "reported"])
@@ -206,7 +217,8 @@ def all_rows(run_root):
     lines = table(main) + supply(main, origin) + goals(main, origin)
     for name in DRAWN:
         run = os.path.join(run_root, name)
-        lines += table(run, name) + layout_checks(run, name)
+        rows = table(run, name)
+        lines += rows + layout_checks(run, name, rows)
     return lines
 
 
