@@ -123,7 +123,7 @@ rc: setup seq gds
 
 # Before a layout key lands: the 160 us slice of the gain transient at slow,
 # with the keys and without those of CELLS, side by side
-CELLS ?= vitora_opamp vitora_swdrv
+CELLS ?= vitora_core
 
 slice: setup seq gds
 	$(PYTHON) scripts/slice.py --corner slow --schematic $(CELLS)

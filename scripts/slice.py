@@ -28,24 +28,42 @@ minutes = 60
 
 
 def scratch_config(name, drop, length):
-    """signoff/vitora.toml with a slice bench, less the layout keys of drop."""
+    """signoff/vitora.toml with a slice bench, less the layout keys of drop.
+
+    A dropped level above the leaves (vitora_core) leaves the configuration
+    whole, and the slice then takes the leaves from the netlist in its place.
+    """
     with open(os.path.join(ROOT, "signoff", "vitora.toml")) as handle:
         text = handle.read()
-    for cell in drop:
-        block = re.compile(rf'^\[\[cell\]\]\nname\s*=\s*"{cell}"\nlayout\s*=\s*"[^"]*"\n',
-                           re.M)
-        text, count = block.subn("", text)
-        if count != 1:
-            sys.exit(f"slice: signoff/vitora.toml has no layout key of {cell} in the form "
-                     "[[cell]], name, layout")
     cells = re.search(r'^\[\[bench\]\]\nname\s*=\s*"gain"\n.*?^cell\s*=\s*(\[.*?\])$', text,
                       re.M | re.S)
     if cells is None:
         sys.exit("slice: signoff/vitora.toml has no gain bench with its cells")
+    bench_cells = cells.group(1)
+    for cell in drop:
+        block = re.compile(rf'^\[\[cell\]\]\nname\s*=\s*"{cell}"\nlayout\s*=\s*"[^"]*"\n'
+                           r'(schematic\s*=\s*"[^"]*"\n)?', re.M)
+        text, count = block.subn("", text)
+        if count != 1:
+            sys.exit(f"slice: signoff/vitora.toml has no layout key of {cell} in the form "
+                     "[[cell]], name, layout")
+        leaves = re.search(r'^\[library\]\ncells\s*=\s*(\[.*?\])$', text, re.M)
+        if leaves is None:
+            sys.exit("slice: signoff/vitora.toml has no [library] cells")
+        if f'"{cell}"' in leaves.group(1):
+            continue
+
+        def without(match, cell=cell, leaves=leaves.group(1)):
+            names = [name for name in re.findall(r'"(\w+)"', match.group(2)) if name != cell]
+            listed = "[" + ", ".join(f'"{name}"' for name in names) + "]" if names else leaves
+            return match.group(1) + listed
+
+        text = re.sub(r'^(cell\s*=\s*)(\[.*?\])$', without, text, flags=re.M)
+        bench_cells = without(re.match(r"()(.*)", bench_cells))
     path = os.path.join(FOLDER, f"{name}.toml")
     with open(path, "w") as handle:
         handle.write(f'name = "{name}"\n' + text + BENCH.format(length=length,
-                                                               cells=cells.group(1)))
+                                                               cells=bench_cells))
     return os.path.relpath(path, ROOT)
 
 

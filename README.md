@@ -131,12 +131,18 @@ The pictures below are written by layout/plot_layout.py from the GDS that
 | vitora_ring | 118 x 118 um | 13,983 um2 | ten rppd units in one row, the outer two shorted dummies; one star point a node |
 | vitora_opamp | 127 x 115 um | 14,580 um2 | input pair as an ABBA quad with poly dummies, matched pairs interdigitated, double guard ring |
 | vitora_swdrv | 13.5 x 40.3 um | 544 um2 | tile with shared rails; 3 rows of 8 make an array 108 um wide with 6 um channels |
+| vitora_bias | 58.1 x 51.6 um | 2,997 um2 | sinks as 4/2 um units about XMN1, PMOS mirror ABBA, resistor halves between dummies, double guard ring |
+| vitora_polmux | 25.6 x 35.6 um | 911 um2 | eight single-finger switches, one column a path, vss shields between input and output tracks, double guard ring |
 
 ![vitora_ring](doc/vitora_ring_layout.png)
 
 ![vitora_opamp](doc/vitora_opamp_layout.png)
 
 ![vitora_swdrv](doc/vitora_swdrv_layout.png)
+
+![vitora_bias](doc/vitora_bias_layout.png)
+
+![vitora_polmux](doc/vitora_polmux_layout.png)
 
 ## Use
 
@@ -162,7 +168,7 @@ The commands below do all the set-up on a fresh machine.
 | `make saturation` | the op-amp's vds - vdsat at slow and fast on the schematic, fed from vitora_bias, into doc/records |
 | `make calibration` | the noise left after the converter's reversed-signal calibration, from the noise record |
 | `make rc` | the ring extracted with wire resistance: its sense contacts' resistance, ring_ratio and the slow gain run |
-| `make slice` | the 160 us slice of the gain transient at slow with and without the layout keys of CELLS (default: the op-amp and the driver), which each layout key needs before it lands |
+| `make slice` | the 160 us slice of the gain transient at slow with and without the layout keys of CELLS (default: the core, whose reference run takes the leaves' extractions), which each layout key needs before it lands |
 
 ## Pins
 
