@@ -82,11 +82,19 @@ check: setup
 typical: setup
 	$(PYTHON) scripts/typical.py
 
+# The block configurations run on two cores beside the amplifier's, which
+# leaves cores idle while its longest benches finish. Their output follows.
+BLOCKS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup seq gds
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/signoff; rm -f build/signoff/blocks.log build/signoff/blocks.status; \
+	( status=0; for config in $(BLOCKS); do \
+	    signoff run -j 2 $$config || status=1; \
+	  done; echo $$status > build/signoff/blocks.status ) > build/signoff/blocks.log 2>&1 & \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait; cat build/signoff/blocks.log; \
+	test "$$(cat build/signoff/blocks.status 2>/dev/null)" = 0 || status=1; \
+	exit $$status
 
 test: check seq gds
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

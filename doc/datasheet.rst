@@ -150,6 +150,45 @@ states sees, has a mean of -4.2 mV, a sigma of 14.1 mV and a largest value
 of -30.5 mV. With +-350 mV of signal at +-50 mV input, the converter needs
 a differential range of at least +-400 mV.
 
+2.3 Core macro
+--------------
+
+The analog core is one drawn macro, vitora_core, of 258.2 x 425.0 um
+(109,528 um2, within the plan's 0.12 mm2), with its LEF abstract
+(build/lef/vitora_core.lef, written by layout/vitora_core.py). Its pins are
+given below, with the side of the outline where each is labelled and the
+metal it is drawn on. The sequencer drives the 48 c_* lines, en, pols and
+polx from the left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 46
+
+   * - Pin
+     - Side
+     - Metal
+     - Place
+   * - c_f1_0 ... c_sn_7 (48)
+     - left
+     - Metal2
+     - y = 9.8 to 368.3 um, beside the driver each one feeds
+   * - en, pols, polx
+     - left
+     - Metal2
+     - y = 417.5, 417.0 and 416.5 um
+   * - vss, vddl, vdda
+     - left
+     - Metal3
+     - rail rings round the core, labelled at y = 212.5 um
+   * - inp, inn
+     - right
+     - Metal5
+     - y = 351.6 and 347.6 um
+   * - outp, outn
+     - right
+     - Metal4
+     - y = 158.3 and 157.3 um
+
 3 Timing
 ========
 
@@ -364,6 +403,23 @@ characteristics table names and from the records of Section 8.
 
    One switch-driver tile (13.5 x 40.3 um) with its rails on the top and
    bottom edges and both capacitors over the devices.
+
+.. figure:: vitora_bias_layout.png
+
+   The drawn bias (58.1 x 51.6 um): the sink units about XMN1, the PMOS
+   mirror in ABBA halves and the resistor halves between dummies, inside a
+   double guard ring.
+
+.. figure:: vitora_polmux_layout.png
+
+   The drawn polarity multiplexer (25.6 x 35.6 um): eight switches, one
+   column a path, with vss shields between the input and output tracks.
+
+.. figure:: vitora_core_layout.png
+
+   The assembled core (258.2 x 425.0 um): the ring in the middle between
+   its two driver arrays, the op-amps to its right in the same
+   orientation, and the bias, the multiplexer and their drivers above.
 
 8 Records
 =========

@@ -975,6 +975,63 @@ bring this to 1.60 and 1.58 fF for a1 and 1.38 and 1.53 fF for a2 (signoff
 run of the multiplexer's configuration, capacitance only). The wire-load
 estimates CWA1 and CWA2 have left the schematic.
 
+8.4 Core assembly
+-----------------
+
+layout/vitora_core.py places the ring in the middle with a 3 x 8 driver
+array above and below it (the upper one mirrored), the two op-amps rotated
+the same way to the right of the ring with their pins facing one bus
+column, and the bias, the multiplexer and their three drivers above op1.
+The script asserts that both op-amps' routes to the bus joiners are equal
+(77.15 um for f1 and f2, 76.55 um for s1 and s2). DRC first found nine
+Metal4 spaces of 0.19 um between gate tracks and the tiles' Metal4 pads,
+because the keep-out beside each pad had been sized for a 0.2 um track
+where 0.24 um was drawn, and one Via3 space where the outp tap on the sp
+joiner sat 0.3 um from the ring's own via. The keep-outs are 0.05 um wider
+and the sp and sn taps were exchanged. The core's wire-load estimates
+(Cw_*) were ideal capacitors, which LVS refuses, so they left its schematic
+with the drawing.
+
+8.5 Run time of the extracted core
+----------------------------------
+
+On the 160 us slice of the gain transient at slow the extracted core took
+440 s against 355 s for the leaf extractions without any wiring between
+them (1.24, runs side by side, commit ed18dbf), with 3,888 time points
+against 3,298. A whole gain run at slow took 372 s for its held states and
+1,985 s for its rotating transient (signoff sim, commit ed18dbf), 39.3
+CPU-minutes against the 35 that the plan allows one bench run. The gain
+figures themselves stay well inside their rows (gain_err_pct -0.01304 %
+at slow). The attempts to bring the time back are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Measured effect
+   * - The extraction's capacitors counted by the blocks they join
+     - 9,349 capacitors against 6,657 in the leaves. Gate tracks ran over
+       the driver tiles (1,053 couplings, 62 fF) and across the ring's
+       buses, each of which coupled to all 96 gate nets (6 to 8 fF)
+   * - Gate tracks in streets between tile columns, alternating Metal4
+       and Metal5, a vss band over each switch row's buses, vddl shields
+       over the input lines (three stages)
+     - 8,098 capacitors, bus-to-gate coupling 40.6 to 17.0 fF, f1 to s1
+       9.1 to 3.6 fF. Slice 451 s against 440 s for the first layout in
+       runs at the same time, and the area 119,170 um2 against 109,528.
+       Not taken
+   * - Every coupling between nets of different blocks turned into two
+       grounded capacitors, in a copy of the extraction
+     - 438 s on the rerouted core and 439 s on the first, 3 to 7 % less.
+       The cost comes from the wiring load on the nets that join the
+       blocks (20 to 45 fF on each gate pair and each c_* line, which the
+       drivers and the kit buffers must now charge), not from coupling
+
+The wiring load is the drawn core's own, so the run time of the benches
+on vitora_core grows by about a quarter, and the budget of the plan for
+one bench run and for the whole run is not met with the drawn core
+(pending list, cpu_budget).
+
 9 Open
 ======
 

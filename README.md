@@ -133,6 +133,7 @@ The pictures below are written by layout/plot_layout.py from the GDS that
 | vitora_swdrv | 13.5 x 40.3 um | 544 um2 | tile with shared rails; 3 rows of 8 make an array 108 um wide with 6 um channels |
 | vitora_bias | 58.1 x 51.6 um | 2,997 um2 | sinks as 4/2 um units about XMN1, PMOS mirror ABBA, resistor halves between dummies, double guard ring |
 | vitora_polmux | 25.6 x 35.6 um | 911 um2 | eight single-finger switches, one column a path, vss shields between input and output tracks, double guard ring |
+| vitora_core | 258.2 x 425.0 um | 109,528 um2 | ring between two 3 x 8 driver arrays, op-amps in one orientation with equal routes to the buses (77.15 um force, 76.55 um sense), rail rings and a p-tap ring round it |
 
 ![vitora_ring](doc/vitora_ring_layout.png)
 
@@ -143,6 +144,19 @@ The pictures below are written by layout/plot_layout.py from the GDS that
 ![vitora_bias](doc/vitora_bias_layout.png)
 
 ![vitora_polmux](doc/vitora_polmux_layout.png)
+
+![vitora_core](doc/vitora_core_layout.png)
+
+vitora_core is the macro that an integrator places, within the plan's
+0.12 mm2, with its LEF abstract (build/lef/vitora_core.lef). Its pins are
+labelled on the outline as below.
+
+| Pin | Side | Metal |
+|---|---|---|
+| c_f1_0 ... c_sn_7 (48), en, pols, polx | left | Metal2 |
+| vss, vddl, vdda | rail rings, labelled on the left | Metal3 |
+| inp, inn | right | Metal5 |
+| outp, outn | right | Metal4 |
 
 ## Use
 
