@@ -1022,14 +1022,21 @@ at slow). The attempts to bring the time back are below.
        Not taken
    * - Every coupling between nets of different blocks turned into two
        grounded capacitors, in a copy of the extraction
-     - 438 s on the rerouted core and 439 s on the first, 3 to 7 % less.
-       The cost comes from the wiring load on the nets that join the
-       blocks (20 to 45 fF on each gate pair and each c_* line, which the
-       drivers and the kit buffers must now charge), not from coupling
+     - 438 s on the rerouted core and 439 s on the first, 3 to 7 % less,
+       so coupling is not the cost
+   * - Every capacitor on the 48 c_* lines left out of a copy of the
+       extraction (1,281 capacitors, 22 to 45 fF a line)
+     - 445 s and 3,611 points
+   * - Every capacitor on the 96 gate nets left out of a copy of the
+       extraction (3,878 capacitors, 24 to 36 fF a net)
+     - 472 s and 4,046 points
 
-The wiring load is the drawn core's own, so the run time of the benches
-on vitora_core grows by about a quarter, and the budget of the plan for
-one bench run and for the whole run is not met with the drawn core
+No single group of the core's wiring carries the cost. Without any of it
+the leaves take 0.108 s a point, and with any of these copies 0.113 to
+0.123 s, while the points of a 160 us slice range from 3,611 to 4,046
+against 3,298 with small changes of the wiring. The drawn core therefore
+costs about a quarter more CPU in every bench that simulates it, and the
+budget of the plan for one bench run and for the whole run is not met
 (pending list, cpu_budget).
 
 9 Open

@@ -109,14 +109,20 @@ Figures of the signoff run of commit 9f86cc8; polarity 0 / 1 where a row has bot
 | swdrv_area | reported um2 | 544.05 |  |  | layout | reported |
 <!-- end of results -->
 
-Three cells are drawn: the ring, the op-amp and the switch driver, which
-make 54 of the 56 analog instances of vitora_core (the ring, two op-amps
-and 51 drivers). Each passes the kit's DRC and matches its schematic in LVS
-in its own configuration, with a row on the cell alone: ring_ratio in
-signoff/vitora_ring.toml, opamp_dc_gain in signoff/vitora_opamp.toml and
-the dead-time rows in signoff/vitora_swdrv.toml. Their layout keys in
-signoff/vitora.toml make every bench of the amplifier simulate their
-extractions. The bias and the polarity multiplexer are still schematics.
+Every analog block is drawn: the ring, the op-amp, the switch driver, the
+bias and the polarity multiplexer, which make the 56 analog instances of
+vitora_core (the ring, two op-amps, 51 drivers, the bias and the
+multiplexer), and the core itself, which places and wires them. Each passes
+the kit's DRC and matches its schematic in LVS in its own configuration,
+with a row on the block alone: ring_ratio, opamp_dc_gain, the dead-time
+rows, bias_startup, polmux_ron, and core_held_gain with core_area. In
+signoff/vitora.toml the core is listed with its layout beside the leaves,
+so the gain, held, model, linearity and acquisition benches simulate the
+core's flat extraction, inter-block wiring included, while the loop,
+start-up and switch benches simulate the leaves' extractions and the loop
+bench takes its bus loads from the core's. The start-up branch current
+needs device probes, so its row alone runs on the bias schematic (design
+notes, Section 8.2).
 Every row that is not met, and every part not built, is listed in
 signoff/pending, which every test run prints at its end.
 
