@@ -54,16 +54,20 @@ GDS     := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUTS))
 
 gds: setup $(GDS)
 
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and deletes it after loading, so builds that run
+# at once (faults in their copies) would remove each other's. Each build has
+# its own.
 build/gds/%.gds: layout/%.py
-	mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) $< $@
 
 # The core places its leaves' GDS and writes its LEF abstract beside.
 CORE_LEAVES := $(patsubst %,build/gds/vitora_%.gds,ring opamp swdrv bias polmux)
 
 build/gds/vitora_core.gds: layout/vitora_core.py $(CORE_LEAVES)
-	mkdir -p build/gds build/lef
-	$(PYTHON_EXE) $< $@ --lef build/lef/vitora_core.lef
+	mkdir -p build/gds build/lef build/tmp/vitora_core
+	TMPDIR=$(CURDIR)/build/tmp/vitora_core $(PYTHON_EXE) $< $@ --lef build/lef/vitora_core.lef
 
 # ------------------------------------------------------------------------------
 # Sequencer through the stock flow

@@ -1039,6 +1039,44 @@ costs about a quarter more CPU in every bench that simulates it, and the
 budget of the plan for one bench run and for the whole run is not met
 (pending list, cpu_budget).
 
+8.6 Error area over its bound with the core drawn
+-------------------------------------------------
+
+The first whole run with the extracted core (CI run of commit d02732f)
+missed the model bench's error-area row at every corner: -1.62 to -1.70 ns
+against 1.6 ns, where the leaves had given -1.08 to -1.18 ns. Each driver
+now also charges its gate pair's track (24 to 36 fF against under 1 fF in
+the ring alone), so the ring's switches change later and both op-amps run
+open loop for longer. As in 7.6, the delay capacitor sets the dead time.
+Two copies were run at every corner (signoff sim, commit d02732f with the
+change): XCD at 0.55 of its first size (8.19 x 17.19 um, 0.21 pF) gave a
+dead time of 14.7, 16.7 and 13.6 ns and an error area of -1.24, -1.22 and
+-1.37 ns at typical, slow and fast, and at 0.5 of its size -1.11, -1.08
+and -1.25 ns, but the switch bench at slow then stopped with 'timestep
+too small' in the bench's kit flip-flop. XCD is drawn at 0.55, from the
+same top edge and tap.
+
+8.7 Kit PCells built at once
+----------------------------
+
+In the same run the fault miller_triple failed to build its copy's
+layouts: the kit's PCell library could not find rfnmos_code.py. The
+library writes each preprocessed module to the temporary folder under a
+fixed name and deletes it after loading, and four fault copies were
+building their layouts at once, so one build removed another's file.
+Each layout build now has its own temporary folder under build/tmp.
+
+8.8 Rotating transient stopped at typical
+-----------------------------------------
+
+On the extracted core the rotating transient at typical stopped with
+'timestep too small' at 85.94 us, on the sixth rising clock edge, at both
+polarities (CI run of commit d02732f); a 90 us slice at typical stopped at
+the same point with trouble at xbridge.mid_p, the bench bridge's node
+between its arms and its series resistor. The repeat at reltol 5e-5 ran
+through, at 2,447 and 2,511 s of CPU for the whole rotating run against
+1,629 to 2,062 s at the other corners. The leaves never stopped there.
+
 9 Open
 ======
 

@@ -58,6 +58,7 @@ THIN_CORNER = (4.1, 6.1)        # left without thick oxide
 COLUMNS = 8                     # 8 x 13.5 um, inside the ring's 110 um
 ROWS = 3
 CHANNEL = 6.0                   # gate pairs between the rows
+DELAY_LENGTH = 17.19            # XCD, drawn down from its top at 23.88
 
 VIA = 0.19
 PAD = 0.38                      # Metal4 and Metal5 pads, the least area
@@ -86,7 +87,7 @@ KINDS = {
     "rppd":    ("rppd",   {"w": "0.5u", "l": "14.06u", "b": "5"}),
     "ptap":    ("ptap1",  {}),
     "ntap":    ("ntap1",  {"w": "1u", "l": "1u"}),
-    "cmim_d":  ("cmim",   {"w": "8.19u", "l": "21.88u"}),
+    "cmim_d":  ("cmim",   {"w": "8.19u", "l": f"{DELAY_LENGTH}u"}),
     "cmim_u":  ("cmim",   {"w": "5u", "l": "5u"}),
 }
 
@@ -143,7 +144,7 @@ STRIP_Y = 10.1
 
 RESISTOR = (9.3, 9.3)           # corner of its first stripe
 RESISTOR_STRIPES = 6
-CAP_DELAY = (4.41, 2.0)         # XCD, top plate rc; right edge at 12.6
+CAP_DELAY = (4.41, 23.88 - DELAY_LENGTH)   # XCD, top plate rc; right edge at 12.6
 CAP_UP = (1.5, 26.6)            # XCU, top plate xb
 ISLAND = {"rc": (10.3, 25.6), "xb": (8.45, 29.05)}
 
@@ -349,7 +350,7 @@ def draw_caps(tile):
 
     # top plates out to Metal5 islands over their tracks
     rc_x, rc_y = ISLAND["rc"]
-    tile.rect("TopMetal1", rc_x - 0.85, CAP_DELAY[1] + 20.0, rc_x + 0.85, rc_y + 0.85)
+    tile.rect("TopMetal1", rc_x - 0.85, 22.0, rc_x + 0.85, rc_y + 0.85)
     xb_x, xb_y = ISLAND["xb"]
     tile.rect("TopMetal1", CAP_UP[0] + 4.0, xb_y - 0.85, xb_x + 0.85, xb_y + 0.85)
     # Planes of neighbouring tiles stay 0.6 um apart, as wide Metal5 needs.

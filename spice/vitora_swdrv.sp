@@ -52,7 +52,7 @@ XMB4  xp   xn   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
 * XRD is drawn in six stripes (b = 5) of the same 88 um effective length, and
 * l is the length of one stripe, as the PCell takes it.
 XRD   xn   rc   vss         rppd         w=0.5u l=14.06u b=5 ; 45 kohm, RC 12 ns
-XCD   rc   vdda             cap_cmim     w=8.19u l=21.88u ; 0.27 pF, dead time against error area
+XCD   rc   vdda             cap_cmim     w=8.19u l=17.19u ; 0.212 pF, dead time against error area
 XMD1  xd   rc   vss   vss   sg13_hv_nmos w=1u   l=1u      ; long, limits crowbar on slow edge
 XMD2  xd   rc   vdda  vdda  sg13_hv_pmos w=2u   l=1u
 
