@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from the signoff run of commit 9f86cc8.
+.. Written by scripts/datasheet.py from the signoff run of commit 9f246a5.
 
 .. list-table::
    :header-rows: 1
@@ -15,105 +15,105 @@
    * - function_typical
      - Rotating average gain error at typical, each polarity
      - -0.2 to 0.2 %
-     - -0.00919 / -0.00919
+     - -0.01009 / -0.0101
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - gain_error
      - Rotating average gain error over two rotations, each polarity
      - -0.2 to 0.2 %
-     - -0.00919 / -0.00919
-     - -0.00956 / -0.00956
-     - -0.01097 / -0.01097
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - -0.01009 / -0.0101
+     - -0.01037 / -0.01037
+     - -0.01211 / -0.01212
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - gain_extracted
      - Rotating average gain error with the extracted ring, each polarity
      - -0.2 to 0.2 %
      - 
-     - -0.00956 / -0.00956
+     - -0.01037 / -0.01037
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - held_vs_rotating
      - Mean of the eight held-state gains against the rotating average
      - -0.03 to 0.03 %
-     - 0.00554 / 0.00557
-     - 0.00527 / 0.00522
-     - 0.00653 / 0.00654
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 0.00664 / 0.00669
+     - 0.00633 / 0.0063
+     - 0.0076 / 0.0078
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - supply_current
      - Analog supply current at 3.3 V and 27 C
      - at most 450 uA
-     - 310.02 / 310.02
+     - 307.99 / 307.99
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - input_offset
      - Input-referred offset before calibration, reported only
      - reported
-     - 0.85 / -0.85
-     - 0.55 / -0.55
-     - 1.13 / -1.13
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 0.7 / -0.7
+     - 0.47 / -0.47
+     - 0.92 / -0.92
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - gain_error_tight
      - Rotating average gain error, stretch
      - -0.05 to 0.05 %
-     - -0.00919 / -0.00919
-     - -0.00956 / -0.00956
-     - -0.01097 / -0.01097
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - -0.01009 / -0.0101
+     - -0.01037 / -0.01037
+     - -0.01211 / -0.01212
+     - transistors; core extracted flat with its blocks, capacitance only
      - met (stretch)
    * - held_sigma
      - Sigma of the mean held-state gain over mismatch, no trim
      - at most 0.03 %
-     - 0.00034308
+     - 0.00032421
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - state_sigma
      - Sigma of one held-state gain over mismatch
      - reported
-     - 0.17661
+     - 0.18397
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - linearity
      - Nonlinearity of the averaged transfer over +-50 mV, of full scale
      - at most 0.05 %
-     - 0.00096
-     - 0.00118
-     - 0.00063
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 0.00083
+     - 0.00095
+     - 0.00054
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - phase_margin
      - Phase margin of each op-amp in its worst state, 2 pF load
      - at least 55 deg
-     - 65.996
-     - 69.242
-     - 61.046
-     - transistors; op-amp, ring extracted, capacitance only
+     - 66.268
+     - 69.523
+     - 61.322
+     - transistors; bias, op-amp, polarity multiplexer, ring extracted, capacitance only; bus loads from the core's extraction
      - met
    * - startup
      - Bias error from 50 us after a 10 us supply ramp
      - at most 1 %
-     - 0.0022966
-     - 0.0021141
-     - 0.0027805
-     - transistors; op-amp, switch driver extracted, capacitance only
+     - 0.0065811
+     - 0.0065305
+     - 0.0068003
+     - transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only
      - met
    * - model_agreement
      - Model average gain against the transistors
      - -0.02 to 0.02 %
-     - -0.00146 / -0.00093
-     - -0.00161 / -0.00148
-     - -0.001 / -0.00026
+     - -0.00128 / -0.00073
+     - -0.00145 / -0.00133
+     - -0.00114 / -0.00026
      - model against transistors
      - met
    * - logic_bench
@@ -162,7 +162,7 @@
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - rotation_sign
      - Rotations in the gain windows whose average output has the wrong sign
@@ -170,7 +170,7 @@
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - late_window
      - Gain with the -40 mV window one period later, against the gain
@@ -178,87 +178,87 @@
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - model_tau
      - Closed-loop settling time constant after a bridge reversal
      - at most 430 ns
-     - 253.52
-     - 295.34
-     - 218.4
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 258.11
+     - 298.53
+     - 223.37
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - model_area
      - Error area of one state change, in ns times the output
      - -1.6 to 1.6 ns
-     - -1.0933
-     - -1.0759
-     - -1.176
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - -1.2382
+     - -1.217
+     - -1.3657
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - offset_in
      - Input-referred offset over mismatch, largest sample
      - reported
-     - -4351.9, largest of 20
+     - 4081.6, largest of 20
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - offset_in_mean
      - Input-referred offset over mismatch, mean
      - reported
-     - -601.52
+     - 391.45
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - offset_in_sigma
      - Input-referred offset over mismatch, sigma
      - reported
-     - 2006
+     - 1987.3
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - offset_out
      - Output offset of the worst state over mismatch, largest sample
      - reported
-     - -30.544, largest of 20
+     - 28.691, largest of 20
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - offset_out_mean
      - Output offset of the worst state over mismatch, mean
      - reported
-     - -4.2188
+     - 2.7484
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - offset_out_sigma
      - Output offset of the worst state over mismatch, sigma
      - reported
-     - 14.073
+     - 13.951
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - startup_branch
      - Start-up branch current at the end of the start-up run, of the bias
      - at most 1 %
-     - 0.18833
-     - 0.037572
-     - 0.26365
-     - transistors; op-amp, switch driver extracted, capacitance only
+     - 0.19123
+     - 0.03785
+     - 0.27071
+     - transistors; op-amp, switch driver extracted, capacitance only; bias schematic
      - met
    * - startup_unpowered_bias
      - Bias current with vddl held at 0 or late, of its running value
      - at most 1 %
-     - 2.4486e-05
-     - 1.0291e-07
-     - 0.0046825
-     - transistors; op-amp, switch driver extracted, capacitance only
+     - 0.13564
+     - 0.25409
+     - 0.061104
+     - transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only
      - met
    * - startup_unpowered_closed
      - Ring and polarity switches closed with vddl held at 0 or late
@@ -266,7 +266,7 @@
      - 0
      - 0
      - 0
-     - transistors; op-amp, switch driver extracted, capacitance only
+     - transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only
      - met
    * - switch_flip
      - Level shifter reaches both rails (1) or not (0)
@@ -279,17 +279,17 @@
    * - switch_dead_time_min
      - Shortest dead time between one switch opening and the next closing
      - at least 10 ns
-     - 17.05
-     - 19.59
-     - 15.56
+     - 14.676
+     - 16.72
+     - 13.61
      - transistors; switch driver extracted, capacitance only
      - met
    * - switch_dead_time_max
      - Longest dead time between one switch opening and the next closing
      - at most 30 ns
-     - 17.06
-     - 19.593
-     - 15.57
+     - 14.68
+     - 16.72
+     - 13.62
      - transistors; switch driver extracted, capacitance only
      - met
    * - switch_sf_flip
@@ -303,7 +303,7 @@
    * - switch_sf_dead_time_min
      - Shortest dead time at sf, -40 C, 3.6 V, vddl 1.08 V
      - at least 10 ns
-     - 15.8
+     - 13.46
      - 
      - 
      - transistors; switch driver extracted, capacitance only
@@ -311,7 +311,7 @@
    * - switch_sf_dead_time_max
      - Longest dead time at sf, -40 C, 3.6 V, vddl 1.08 V
      - at most 30 ns
-     - 15.81
+     - 13.47
      - 
      - 
      - transistors; switch driver extracted, capacitance only
@@ -343,26 +343,26 @@
    * - acquisition_time
      - Time for the converter's 2 pF sample to settle within 0.01 %, worst of the acquisitions
      - at most 5 us
-     - 1.6355
-     - 1.8917
-     - 1.4328
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 1.6434
+     - 1.893
+     - 1.4486
+     - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - idd_by_corner
      - Analog supply current at each corner
      - reported uA
-     - 310.02
-     - 231.88
-     - 487.08
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - 307.99
+     - 231.77
+     - 479.52
+     - transistors; core extracted flat with its blocks, capacitance only
      - reported
    * - spread_ratio
      - State sigma over held-mean sigma, stretch
      - at least 10
-     - 514.78
+     - 567.45
      - 
      - 
-     - transistors; op-amp, ring, switch driver extracted, capacitance only
+     - transistors; core extracted flat with its blocks, capacitance only
      - recorded (stretch)
    * - ring_ratio
      - Worst held-state divider ratio of the drawn ring against 7
@@ -370,7 +370,7 @@
      - 3.8034e-07
      - 7.3399e-08
      - 0.0013755
-     - ring extracted, alone, capacitance only
+     - transistors; ring extracted, capacitance only
      - met
    * - ring_drc
      - Kit DRC of the drawn ring
@@ -399,15 +399,15 @@
    * - opamp_dc_gain
      - Open-loop DC gain into 8.75 kohm, fed from vitora_bias
      - at least 94 dB
-     - 107.34
+     - 107.32
      - 106.49
-     - 100.69
-     - op-amp extracted, alone, capacitance only
+     - 100.61
+     - transistors; bias, op-amp extracted, capacitance only
      - met
    * - opamp_drc
      - Kit DRC of the drawn op-amp
      - clean
-     - no violation
+     - no violation; no violation
      - 
      - 
      - layout
@@ -415,7 +415,7 @@
    * - opamp_lvs
      - LVS of the drawn op-amp
      - match
-     - 27 devices and 6 ports match
+     - 17 devices and 6 ports match; 27 devices and 6 ports match
      - 
      - 
      - layout
@@ -434,23 +434,23 @@
      - 1
      - 1
      - 1
-     - switch driver extracted, alone, capacitance only
+     - transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only
      - met
    * - swdrv_dead_time_min
      - Shortest dead time between one switch opening and the next closing
      - at least 10 ns
-     - 17.05
-     - 19.59
-     - 15.569
-     - switch driver extracted, alone, capacitance only
+     - 14.677
+     - 16.72
+     - 13.61
+     - transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only
      - met
    * - swdrv_dead_time_max
      - Longest dead time between one switch opening and the next closing
      - at most 30 ns
-     - 17.051
-     - 19.6
-     - 15.57
-     - switch driver extracted, alone, capacitance only
+     - 14.68
+     - 16.72
+     - 13.62
+     - transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only
      - met
    * - swdrv_drc
      - Kit DRC of the drawn switch driver
@@ -476,3 +476,99 @@
      - 
      - layout
      - reported
+   * - bias_startup
+     - Bias current from 50 us after a 10 us supply ramp, against its final value
+     - at most 1 %
+     - 0.00026123
+     - 0.0002275
+     - 0.00038492
+     - transistors; bias extracted, capacitance only
+     - met
+   * - bias_drc
+     - Kit DRC of the drawn bias
+     - clean
+     - no violation
+     - 
+     - 
+     - layout
+     - met
+   * - bias_lvs
+     - LVS of the drawn bias
+     - match
+     - 17 devices and 6 ports match
+     - 
+     - 
+     - layout
+     - met
+   * - bias_area
+     - Area of the drawn bias
+     - reported um2
+     - 2996.9
+     - 
+     - 
+     - layout
+     - reported
+   * - polmux_ron
+     - Largest on-resistance of a closed path over 1.0 to 1.5 V
+     - at most 5 kohm
+     - 0.63158
+     - 0.78379
+     - 0.69286
+     - transistors; polarity multiplexer, switch driver extracted, capacitance only
+     - met
+   * - polmux_drc
+     - Kit DRC of the drawn polarity multiplexer
+     - clean
+     - no violation; no violation
+     - 
+     - 
+     - layout
+     - met
+   * - polmux_lvs
+     - LVS of the drawn polarity multiplexer
+     - match
+     - 8 devices and 10 ports match; 27 devices and 6 ports match
+     - 
+     - 
+     - layout
+     - met
+   * - polmux_area
+     - Area of the drawn polarity multiplexer
+     - reported um2
+     - 911.36
+     - 
+     - 
+     - layout
+     - reported
+   * - core_held_gain
+     - Held-state gain between +40 and -40 mV, error from 7
+     - -0.05 to 0.05 %
+     - -0.0025692
+     - -0.0027463
+     - -0.0040383
+     - transistors; core extracted flat with its blocks, capacitance only
+     - met
+   * - core_area
+     - Core outline with rails, rings and wiring
+     - at most 120000 um2
+     - 
+     - 
+     - 
+     - layout
+     - met
+   * - core_drc
+     - Kit DRC of the drawn core
+     - clean
+     - no violation
+     - 
+     - 
+     - layout
+     - met
+   * - core_lvs
+     - LVS of the drawn core
+     - match
+     - 1562 devices and 58 ports match
+     - 
+     - 
+     - layout
+     - met

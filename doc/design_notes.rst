@@ -1080,10 +1080,14 @@ through, at 2,447 and 2,511 s of CPU for the whole rotating run against
 9 Open
 ======
 
-No row of the specification or of the project is open. The whole make test
-of commit 9f86cc8, with the op-amp and the driver drawn, took 410
-CPU-minutes and 62 minutes of wall time on eight cores, within the budget
-that the plan now sets for eight cores (450 and 75 minutes, 35 for one
-bench run, whose longest was a gain run at 28.9), so the run-time row of
-5.4 has left the pending list. The bias, the polarity multiplexer and the
-assembled core are not drawn yet and stay in the pending list.
+Every analog block and the core are drawn, and every row of every
+configuration was met in the whole run of commit 9f246a5 (83 minutes of
+wall time, 494 CPU-minutes). Two items stay on the pending list. The run
+time is over the plan's budget for eight cores with the drawn core
+(Section 8.5). The fault miller_triple, which patches the op-amp's Miller
+capacitor to 10.3 pF in the schematic and the layout, is no longer caught
+by its row: in that run its copy read model_tau 96 to 155 ns against the
+430 ns bound, with model_area at 82,110 to 301,070 ns, where the leaves
+had given 945 ns. The patched capacitor grows past the op-amp's top edge,
+which in the core now faces other blocks, so the copy may be broken
+rather than slow. This was not checked, and the fault stays a listed miss.

@@ -45,68 +45,80 @@ a schematic one, so the column is read from the netlist of each run
 instead.
 
 <!-- results: written by scripts/datasheet.py -->
-Figures of the signoff run of commit 9f86cc8; polarity 0 / 1 where a row has both.
+Figures of the signoff run of commit 9f246a5; polarity 0 / 1 where a row has both.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -0.2 to 0.2 % | -0.00919 / -0.00919 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| gain_error | -0.2 to 0.2 % | -0.00919 / -0.00919 | -0.00956 / -0.00956 | -0.01097 / -0.01097 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| gain_extracted | -0.2 to 0.2 % |  | -0.00956 / -0.00956 |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| held_vs_rotating | -0.03 to 0.03 % | 0.00554 / 0.00557 | 0.00527 / 0.00522 | 0.00653 / 0.00654 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| supply_current | at most 450 uA | 310.02 / 310.02 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| input_offset | reported | 0.85 / -0.85 | 0.55 / -0.55 | 1.13 / -1.13 | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| gain_error_tight | -0.05 to 0.05 % | -0.00919 / -0.00919 | -0.00956 / -0.00956 | -0.01097 / -0.01097 | transistors; op-amp, ring, switch driver extracted, capacitance only | met (stretch) |
-| held_sigma | at most 0.03 % | 0.00034308 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| state_sigma | reported | 0.17661 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| linearity | at most 0.05 % | 0.00096 | 0.00118 | 0.00063 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| phase_margin | at least 55 deg | 65.996 | 69.242 | 61.046 | transistors; op-amp, ring extracted, capacitance only | met |
-| startup | at most 1 % | 0.0022966 | 0.0021141 | 0.0027805 | transistors; op-amp, switch driver extracted, capacitance only | met |
-| model_agreement | -0.02 to 0.02 % | -0.00146 / -0.00093 | -0.00161 / -0.00148 | -0.001 / -0.00026 | model against transistors | met |
+| function_typical | -0.2 to 0.2 % | -0.01009 / -0.0101 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
+| gain_error | -0.2 to 0.2 % | -0.01009 / -0.0101 | -0.01037 / -0.01037 | -0.01211 / -0.01212 | transistors; core extracted flat with its blocks, capacitance only | met |
+| gain_extracted | -0.2 to 0.2 % |  | -0.01037 / -0.01037 |  | transistors; core extracted flat with its blocks, capacitance only | met |
+| held_vs_rotating | -0.03 to 0.03 % | 0.00664 / 0.00669 | 0.00633 / 0.0063 | 0.0076 / 0.0078 | transistors; core extracted flat with its blocks, capacitance only | met |
+| supply_current | at most 450 uA | 307.99 / 307.99 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
+| input_offset | reported | 0.7 / -0.7 | 0.47 / -0.47 | 0.92 / -0.92 | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| gain_error_tight | -0.05 to 0.05 % | -0.01009 / -0.0101 | -0.01037 / -0.01037 | -0.01211 / -0.01212 | transistors; core extracted flat with its blocks, capacitance only | met (stretch) |
+| held_sigma | at most 0.03 % | 0.00032421 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
+| state_sigma | reported | 0.18397 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| linearity | at most 0.05 % | 0.00083 | 0.00095 | 0.00054 | transistors; core extracted flat with its blocks, capacitance only | met |
+| phase_margin | at least 55 deg | 66.268 | 69.523 | 61.322 | transistors; bias, op-amp, polarity multiplexer, ring extracted, capacitance only; bus loads from the core's extraction | met |
+| startup | at most 1 % | 0.0065811 | 0.0065305 | 0.0068003 | transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only | met |
+| model_agreement | -0.02 to 0.02 % | -0.00128 / -0.00073 | -0.00145 / -0.00133 | -0.00114 / -0.00026 | model against transistors | met |
 | logic_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 998.69 |  |  | OpenROAD flow | met |
 | flow_hold | at least 0 ns | 0.096334 |  |  | OpenROAD flow | met |
 | flow_route | at most 0 | 0 |  |  | OpenROAD flow | met |
-| rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| model_tau | at most 430 ns | 253.52 | 295.34 | 218.4 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| model_area | -1.6 to 1.6 ns | -1.0933 | -1.0759 | -1.176 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| offset_in | reported | -4351.9, largest of 20 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| offset_in_mean | reported | -601.52 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| offset_in_sigma | reported | 2006 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| offset_out | reported | -30.544, largest of 20 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| offset_out_mean | reported | -4.2188 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| offset_out_sigma | reported | 14.073 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | measured (stretch) |
-| startup_branch | at most 1 % | 0.18833 | 0.037572 | 0.26365 | transistors; op-amp, switch driver extracted, capacitance only | met |
-| startup_unpowered_bias | at most 1 % | 2.4486e-05 | 1.0291e-07 | 0.0046825 | transistors; op-amp, switch driver extracted, capacitance only | met |
-| startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors; op-amp, switch driver extracted, capacitance only | met |
+| rotation | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; core extracted flat with its blocks, capacitance only | met |
+| rotation_sign | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors; core extracted flat with its blocks, capacitance only | met |
+| late_window | -0.002 to 0.002 % | 0 / 0 | 0 / 0 | 0 / 0 | transistors; core extracted flat with its blocks, capacitance only | met |
+| model_tau | at most 430 ns | 258.11 | 298.53 | 223.37 | transistors; core extracted flat with its blocks, capacitance only | met |
+| model_area | -1.6 to 1.6 ns | -1.2382 | -1.217 | -1.3657 | transistors; core extracted flat with its blocks, capacitance only | met |
+| offset_in | reported | 4081.6, largest of 20 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| offset_in_mean | reported | 391.45 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| offset_in_sigma | reported | 1987.3 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| offset_out | reported | 28.691, largest of 20 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| offset_out_mean | reported | 2.7484 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| offset_out_sigma | reported | 13.951 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| startup_branch | at most 1 % | 0.19123 | 0.03785 | 0.27071 | transistors; op-amp, switch driver extracted, capacitance only; bias schematic | met |
+| startup_unpowered_bias | at most 1 % | 0.13564 | 0.25409 | 0.061104 | transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only | met |
+| startup_unpowered_closed | at most 0 | 0 | 0 | 0 | transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only | met |
 | switch_flip | at least 1 | 1 | 1 | 1 | transistors; switch driver extracted, capacitance only | met |
-| switch_dead_time_min | at least 10 ns | 17.05 | 19.59 | 15.56 | transistors; switch driver extracted, capacitance only | met |
-| switch_dead_time_max | at most 30 ns | 17.06 | 19.593 | 15.57 | transistors; switch driver extracted, capacitance only | met |
+| switch_dead_time_min | at least 10 ns | 14.676 | 16.72 | 13.61 | transistors; switch driver extracted, capacitance only | met |
+| switch_dead_time_max | at most 30 ns | 14.68 | 16.72 | 13.62 | transistors; switch driver extracted, capacitance only | met |
 | switch_sf_flip | at least 1 | 1 |  |  | transistors; switch driver extracted, capacitance only | met |
-| switch_sf_dead_time_min | at least 10 ns | 15.8 |  |  | transistors; switch driver extracted, capacitance only | met |
-| switch_sf_dead_time_max | at most 30 ns | 15.81 |  |  | transistors; switch driver extracted, capacitance only | met |
+| switch_sf_dead_time_min | at least 10 ns | 13.46 |  |  | transistors; switch driver extracted, capacitance only | met |
+| switch_sf_dead_time_max | at most 30 ns | 13.47 |  |  | transistors; switch driver extracted, capacitance only | met |
 | seq_gates | at most 0 | 0 | 0 | 0 | gate netlist, transistors | met |
 | gate_netlist | at most 0 | 0 |  |  | gate netlist in Icarus | met |
 | gate_reset | at most 0 | 0 |  |  | gate netlist in Icarus | met |
-| acquisition_time | at most 5 us | 1.6355 | 1.8917 | 1.4328 | transistors; op-amp, ring, switch driver extracted, capacitance only | met |
-| idd_by_corner | reported uA | 310.02 | 231.88 | 487.08 | transistors; op-amp, ring, switch driver extracted, capacitance only | reported |
-| spread_ratio | at least 10 | 514.78 |  |  | transistors; op-amp, ring, switch driver extracted, capacitance only | recorded (stretch) |
-| ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3399e-08 | 0.0013755 | ring extracted, alone, capacitance only | met |
+| acquisition_time | at most 5 us | 1.6434 | 1.893 | 1.4486 | transistors; core extracted flat with its blocks, capacitance only | met |
+| idd_by_corner | reported uA | 307.99 | 231.77 | 479.52 | transistors; core extracted flat with its blocks, capacitance only | reported |
+| spread_ratio | at least 10 | 567.45 |  |  | transistors; core extracted flat with its blocks, capacitance only | recorded (stretch) |
+| ring_ratio | -0.05 to 0.05 % | 3.8034e-07 | 7.3399e-08 | 0.0013755 | transistors; ring extracted, capacitance only | met |
 | ring_drc | clean | no violation |  |  | layout | met |
 | ring_lvs | match | 106 devices and 104 ports match |  |  | layout | met |
 | ring_area | reported um2 | 13983 |  |  | layout | reported |
-| opamp_dc_gain | at least 94 dB | 107.34 | 106.49 | 100.69 | op-amp extracted, alone, capacitance only | met |
-| opamp_drc | clean | no violation |  |  | layout | met |
-| opamp_lvs | match | 27 devices and 6 ports match |  |  | layout | met |
+| opamp_dc_gain | at least 94 dB | 107.32 | 106.49 | 100.61 | transistors; bias, op-amp extracted, capacitance only | met |
+| opamp_drc | clean | no violation; no violation |  |  | layout | met |
+| opamp_lvs | match | 17 devices and 6 ports match; 27 devices and 6 ports match |  |  | layout | met |
 | opamp_area | reported um2 | 14580 |  |  | layout | reported |
-| swdrv_flip | at least 1 | 1 | 1 | 1 | switch driver extracted, alone, capacitance only | met |
-| swdrv_dead_time_min | at least 10 ns | 17.05 | 19.59 | 15.569 | switch driver extracted, alone, capacitance only | met |
-| swdrv_dead_time_max | at most 30 ns | 17.051 | 19.6 | 15.57 | switch driver extracted, alone, capacitance only | met |
+| swdrv_flip | at least 1 | 1 | 1 | 1 | transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only | met |
+| swdrv_dead_time_min | at least 10 ns | 14.677 | 16.72 | 13.61 | transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only | met |
+| swdrv_dead_time_max | at most 30 ns | 14.68 | 16.72 | 13.62 | transistors; sg13g2_buf_1, sg13g2_dfrbp_1, switch driver extracted, capacitance only | met |
 | swdrv_drc | clean | no violation |  |  | layout | met |
 | swdrv_lvs | match | 27 devices and 6 ports match |  |  | layout | met |
 | swdrv_area | reported um2 | 544.05 |  |  | layout | reported |
+| bias_startup | at most 1 % | 0.00026123 | 0.0002275 | 0.00038492 | transistors; bias extracted, capacitance only | met |
+| bias_drc | clean | no violation |  |  | layout | met |
+| bias_lvs | match | 17 devices and 6 ports match |  |  | layout | met |
+| bias_area | reported um2 | 2996.9 |  |  | layout | reported |
+| polmux_ron | at most 5 kohm | 0.63158 | 0.78379 | 0.69286 | transistors; polarity multiplexer, switch driver extracted, capacitance only | met |
+| polmux_drc | clean | no violation; no violation |  |  | layout | met |
+| polmux_lvs | match | 8 devices and 10 ports match; 27 devices and 6 ports match |  |  | layout | met |
+| polmux_area | reported um2 | 911.36 |  |  | layout | reported |
+| core_held_gain | -0.05 to 0.05 % | -0.0025692 | -0.0027463 | -0.0040383 | transistors; core extracted flat with its blocks, capacitance only | met |
+| core_area | at most 120000 um2 |  |  |  | layout | met |
+| core_drc | clean | no violation |  |  | layout | met |
+| core_lvs | match | 1562 devices and 58 ports match |  |  | layout | met |
 <!-- end of results -->
 
 Every analog block is drawn: the ring, the op-amp, the switch driver, the
@@ -243,7 +255,7 @@ rotating transient simulates vitora_core and 50 buffers.
 
 | Netlist | First cut | Schematics now | Simulated in the gain bench |
 |---|---|---|---|
-| vitora_core | 1356 | 1560 | 1674 |
+| vitora_core | 1356 | 1562 | 1683, one flat extraction |
 | vitora_opamp | 27 | 27 | 84 |
 | vitora_swdrv | 23 | 27 | 27 |
 | vitora_seq | 1104 | 1104 | co-simulated RTL |
@@ -257,36 +269,42 @@ without it, side by side.
 | ring alone drawn, first-cut op-amp and driver (commit d497326) | 298 s | 300 s | 0.99 |
 | op-amp drawn and repaired (commit fad39f7) | 334 s | 325 s | 1.03 |
 | op-amp and driver drawn (commit 4545f65) | 356 s | 366 s | 0.97 |
+| bias drawn | 375 s | 386 s | 0.97 |
+| polarity multiplexer drawn | 365 s | 365 s | 1.00 |
+| core drawn, against the leaves without wiring between them (commit ed18dbf) | 440 s | 355 s | 1.24 |
 
-Against the first slice, the drawn op-amp and driver cost 1.19 times the
-CPU, so a gain run of 22 to 27 CPU-minutes was expected to take 26 to 32.
-
-The whole `make test` of commit 9f86cc8 (`/usr/bin/time bash .ci/run` in
-a fresh clone on eight cores, with an empty HOME and CI=true) took 410
-minutes of CPU (24,522 s user and 110 s system) and 62 minutes of wall
-time, and ended with exit 0 and SIGNOFF PASS for vitora, vitora_opamp,
-vitora_ring and vitora_swdrv. This is within the budget of the plan for
-eight cores (450 CPU-minutes, 75 minutes of wall time, 35 CPU-minutes for
-one bench run), and over the specification's aim of 30 minutes of wall
-time. A two-core machine would need about three and a half hours. The
-benches took the CPU-minutes below, summed over the wall time of their run
-folders (each run is one ngspice thread).
+The whole `make test` of commit 9f246a5 (`/usr/bin/time bash .ci/run` in
+a fresh clone on eight cores, with an empty HOME and CI=true) took 494
+minutes of CPU (29,533 s user and 122 s system) and 83 minutes of wall
+time. It ended with exit 2: every row of every configuration was met and
+SIGNOFF PASS was given for vitora_bias, vitora_core, vitora_opamp,
+vitora_polmux, vitora_ring and vitora_swdrv, but vitora failed its faults
+check, because miller_triple no longer takes model_tau past its bound
+(signoff/pending). The run is over the plan's budget for eight cores (450
+CPU-minutes, 75 minutes of wall time, 35 CPU-minutes for one bench run),
+because the extracted core costs about a quarter more CPU in every bench
+that simulates it (design notes, Section 8.5). The benches took the
+CPU-minutes below, summed over the wall time of their run folders (each
+run is one ngspice thread).
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| gain | 6 | 168 | 28.9 |
-| held | 20 | 114 | 9.8 |
-| loop | 3 | 24 | 8.8 |
-| linearity | 3 | 17 | 5.7 |
-| seq_gates | 3 | 16 | 5.6 |
-| model | 3 | 14 | 5.2 |
-| acquisition | 3 | 7 | 2.5 |
+| gain | 6 | 234 | 45.7 |
+| held | 20 | 109 | 6.8 |
+| loop | 3 | 20 | 8.5 |
+| linearity | 3 | 17 | 6.1 |
+| seq_gates | 3 | 15 | 5.1 |
+| model | 3 | 14 | 4.9 |
+| acquisition | 3 | 8 | 2.9 |
 | startup | 3 | 6 | 2.1 |
-| flow | 1 | 2 | 1.6 |
-| switch, switch_sf, sequencer and the three drawn cells' own benches | 15 | 2 | 0.2 |
-| faults, extraction and layout checks, by difference | | 42 | |
+| core_gain (vitora_core) | 3 | 6 | 2.3 |
+| flow | 1 | 1 | 1.4 |
+| every other bench of the seven configurations | 28 | 5 | 0.3 |
+| faults, extraction and layout checks, by difference | | 60 | |
 
-A gain run took 1,383 to 1,487 s for its rotating transient and 263 to
-292 s for its held states (held_cpu_s and rotating_cpu_s as printed). No
-transient of the gain runs was repeated at a tighter reltol, and two of the
-20 held samples were repeated once.
+A gain run took 1,543 to 2,343 s for its rotating transient and 281 to
+514 s for its held states (held_cpu_s and rotating_cpu_s as printed). At
+typical the rotating transient was repeated once at a tighter reltol at
+both polarities (design notes, Section 8.8), and the held states of the
+fast run at polarity 1 once.
+
