@@ -453,9 +453,10 @@ is now built, so each finding has its row below.
        few instances, and the 160 us gain slice at slow timed on each
        extraction before its layout key lands (make slice).
      - the README's run-time table: device counts, slice ratios (0.97 to
-       1.03 against the same cells' schematics, 1.19 against the first
-       cut) and the CPU of the whole run (410 CPU-minutes and 62 minutes
-       of wall time, commit 9f86cc8).
+       1.03 for each leaf against its schematic, 1.24 for the core against
+       the leaves) and the CPU of the whole run (494 CPU-minutes and 83
+       minutes of wall time, commit 9f246a5, over the budget and on the
+       pending list).
    * - P10
      - The first-cut driver needed a tile of at least 17 x 101 um, so two
        arrays of 24 beside the ring would take about 0.09 mm2 with no
