@@ -35,11 +35,9 @@ def scratch_config(name, drop, length):
     """
     with open(os.path.join(ROOT, "signoff", "vitora.toml")) as handle:
         text = handle.read()
-    cells = re.search(r'^\[\[bench\]\]\nname\s*=\s*"gain"\n.*?^cell\s*=\s*(\[.*?\])$', text,
-                      re.M | re.S)
-    if cells is None:
-        sys.exit("slice: signoff/vitora.toml has no gain bench with its cells")
-    bench_cells = cells.group(1)
+    leaves = re.search(r'^\[library\]\ncells\s*=\s*(\[.*?\])$', text, re.M)
+    if leaves is None:
+        sys.exit("slice: signoff/vitora.toml has no [library] cells")
     for cell in drop:
         block = re.compile(rf'^\[\[cell\]\]\nname\s*=\s*"{cell}"\nlayout\s*=\s*"[^"]*"\n'
                            r'(schematic\s*=\s*"[^"]*"\n)?', re.M)
@@ -47,23 +45,23 @@ def scratch_config(name, drop, length):
         if count != 1:
             sys.exit(f"slice: signoff/vitora.toml has no layout key of {cell} in the form "
                      "[[cell]], name, layout")
-        leaves = re.search(r'^\[library\]\ncells\s*=\s*(\[.*?\])$', text, re.M)
-        if leaves is None:
-            sys.exit("slice: signoff/vitora.toml has no [library] cells")
         if f'"{cell}"' in leaves.group(1):
             continue
 
-        def without(match, cell=cell, leaves=leaves.group(1)):
+        def without(match, cell=cell):
             names = [name for name in re.findall(r'"(\w+)"', match.group(2)) if name != cell]
-            listed = "[" + ", ".join(f'"{name}"' for name in names) + "]" if names else leaves
-            return match.group(1) + listed
+            listed = "[" + ", ".join(f'"{name}"' for name in names) + "]" if names else None
+            return match.group(1) + (listed or leaves.group(1))
 
         text = re.sub(r'^(cell\s*=\s*)(\[.*?\])$', without, text, flags=re.M)
-        bench_cells = without(re.match(r"()(.*)", bench_cells))
+    cells = re.search(r'^\[\[bench\]\]\nname\s*=\s*"gain"\n.*?^cell\s*=\s*(\[.*?\])$', text,
+                      re.M | re.S)
+    if cells is None:
+        sys.exit("slice: signoff/vitora.toml has no gain bench with its cells")
     path = os.path.join(FOLDER, f"{name}.toml")
     with open(path, "w") as handle:
         handle.write(f'name = "{name}"\n' + text + BENCH.format(length=length,
-                                                               cells=bench_cells))
+                                                               cells=cells.group(1)))
     return os.path.relpath(path, ROOT)
 
 
