@@ -902,8 +902,9 @@ bottom right corner with both plate taps measured from it, and each fault
 changes the schematic line and the drawn side together, so the patched copy
 still matches in LVS and its layouts are built again (build = "make -B
 gds"). miller_third draws 27.7 um (1.16 pF), and miller_triple 83 um
-(10.3 pF), which grows past the cell's top edge over nothing else and breaks
-only the kit's largest-MIM rule in its copy. In copies with the key set, at
+(10.3 pF), which then grew past the cell's top edge over nothing else and
+broke only the kit's largest-MIM rule in its copy (since Section 8.9 the
+capacitor keeps its top right corner instead). In copies with the key set, at
 slow (signoff sim, commit 5ddafd5), miller_third took the loop bench's
 margin to 21.7 degrees (unpatched 69.2) and miller_triple took model_tau to
 945 ns (unpatched 303 ns), with the op-amp and the ring extracted with
@@ -1077,17 +1078,34 @@ between its arms and its series resistor. The repeat at reltol 5e-5 ran
 through, at 2,447 and 2,511 s of CPU for the whole rotating run against
 1,629 to 2,062 s at the other corners. The leaves never stopped there.
 
+8.9 Tripled Miller capacitor shorted to the drivers
+---------------------------------------------------
+
+In the whole run of commit 9f246a5 the fault miller_triple was no longer
+caught: its copy read model_tau 96 to 155 ns against the 430 ns bound and
+model_area 82,110 to 301,070 ns, and its model runs took 1,705 s of wall
+time. In the core the op-amps are turned by 90 degrees, so the cell's top
+edge faces the ring and the driver arrays. The 83 um plate, grown from the
+bottom right corner, reached about 30 um past that edge, and in the copy's
+core GDS (make -B gds with the patch, then the Metal5 shapes merged in
+KLayout) the lower op-amp's plate merged with the Metal5 of the drivers at
+x 99.9 to 126.3 um, and the upper one's reached over the ring. The patched
+core was shorted, not slow. Fix: the capacitor keeps its top right corner,
+45 um above the pmos rows' lower edge, and the taps stay at fixed heights
+below it, so a larger plate grows down and to the left over the op-amp's
+own rows, inside its guard rings. The drawn op-amp is the same shape for
+shape (KLayout XOR of the two GDS, empty on every layer). In the patched
+copy's core the two plates now merge with nothing but the op-amps' own
+Metal5, and the fault alone (signoff run of a copy of signoff/vitora.toml
+with only this fault, commit 3435402 with the change) read model_tau 728
+to 946 ns at the three corners, 946 ns at slow, in 325 s of wall time.
+
 9 Open
 ======
 
 Every analog block and the core are drawn, and every row of every
 configuration was met in the whole run of commit 9f246a5 (83 minutes of
-wall time, 494 CPU-minutes). Two items stay on the pending list. The run
-time is over the plan's budget for eight cores with the drawn core
-(Section 8.5). The fault miller_triple, which patches the op-amp's Miller
-capacitor to 10.3 pF in the schematic and the layout, is no longer caught
-by its row: in that run its copy read model_tau 96 to 155 ns against the
-430 ns bound, with model_area at 82,110 to 301,070 ns, where the leaves
-had given 945 ns. The patched capacitor grows past the op-amp's top edge,
-which in the core now faces other blocks, so the copy may be broken
-rather than slow. This was not checked, and the fault stays a listed miss.
+wall time, 494 CPU-minutes). The run time is over the plan's budget for
+eight cores with the drawn core (Section 8.5), and stays on the pending
+list. The fault miller_triple, which that run did not catch, is mended in
+Section 8.9; no whole run has judged it since.
