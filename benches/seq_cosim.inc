@@ -38,6 +38,10 @@ Aseq [clk_d en_d pol_d test_d strobe_d]
 * Outputs through kit buffers
 * ------------------------------------------------------------------------------
 
+* 2 ns edges into the buffers: with 1 ns edges the rotating transient on the
+* extracted core stopped with 'timestep too small' at typical, while twelve
+* buffer inputs were half way through their edge on the sixth clock.
+
 Aout
 + [o_0 o_1 o_2 o_3 o_4 o_5 o_6 o_7 o_8 o_9
 + o_10 o_11 o_12 o_13 o_14 o_15 o_16 o_17 o_18 o_19
@@ -50,7 +54,7 @@ Aout
 + d_30 d_31 d_32 d_33 d_34 d_35 d_36 d_37 d_38 d_39
 + d_40 d_41 d_42 d_43 d_44 d_45 d_46 d_47 d_pols d_polx]
 + seq_out
-.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
+.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
 
 Xb_0     c_0   d_0     vddl vss sg13g2_buf_1
 Xb_1     c_1   d_1     vddl vss sg13g2_buf_1

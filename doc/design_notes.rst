@@ -1076,7 +1076,23 @@ polarities (CI run of commit d02732f); a 90 us slice at typical stopped at
 the same point with trouble at xbridge.mid_p, the bench bridge's node
 between its arms and its series resistor. The repeat at reltol 5e-5 ran
 through, at 2,447 and 2,511 s of CPU for the whole rotating run against
-1,629 to 2,062 s at the other corners. The leaves never stopped there.
+1,629 to 2,062 s at the other corners. The leaves never stopped there. In
+the run of 9f246a5 it stopped at the same time again, and the repeats took
+the typical rotating runs to 2,314 and 2,343 s against 1,543 to 1,895 s.
+
+The 90 us slice at typical (signoff sim, commit 3435402) stopped at
+85.9402 us in every copy tried: with the bench bridge's kit resistors
+replaced by plain resistors of the same values, with 1 pF more on the
+bridge's middle nodes (then at 54.69 us, the fourth edge), and with
+ngspice's own sparse solver instead of KLU (trouble reported at inp). A
+run to 85.94015 us with every node saved showed the state: the sequencer's
+output bridges were 0.38 ns into their 1 ns edges, so the inputs of the
+twelve kit buffers whose lines change on that clock were half way (0.75
+and 0.45 V), and no buffer output had moved yet. Fix: the co-simulated
+sequencer's outputs reach their kit buffers with 2 ns edges, as the bench
+clock has; the same deck then ran through to 88 us. The buffers still
+shape every edge that reaches the core, and only the gain bench includes
+the co-simulated sequencer.
 
 8.9 Tripled Miller capacitor shorted to the drivers
 ---------------------------------------------------
