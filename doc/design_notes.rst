@@ -1106,15 +1106,23 @@ bottom right corner, reached about 30 um past that edge, and in the copy's
 core GDS (make -B gds with the patch, then the Metal5 shapes merged in
 KLayout) the lower op-amp's plate merged with the Metal5 of the drivers at
 x 99.9 to 126.3 um, and the upper one's reached over the ring. The patched
-core was shorted, not slow. Fix: the capacitor keeps its top right corner,
-45 um above the pmos rows' lower edge, and the taps stay at fixed heights
-below it, so a larger plate grows down and to the left over the op-amp's
-own rows, inside its guard rings. The drawn op-amp is the same shape for
-shape (KLayout XOR of the two GDS, empty on every layer). In the patched
-copy's core the two plates now merge with nothing but the op-amps' own
-Metal5, and the fault alone (signoff run of a copy of signoff/vitora.toml
-with only this fault, commit 3435402 with the change) read model_tau 728
-to 946 ns at the three corners, 946 ns at slow, in 325 s of wall time.
+core was shorted, not slow. First fix (commit 439113c): the capacitor kept
+its top right corner, 45 um above the pmos rows' lower edge, with the taps
+at their old heights, so the larger plate grew down and to the left over
+the op-amp's own rows, inside its guard rings. In the patched copy's core
+the two plates then merged with nothing but the op-amps' own Metal5, and
+the fault alone (signoff run of a copy of signoff/vitora.toml with only
+this fault) read model_tau 728 to 946 ns at the three corners, 946 ns at
+slow, in 325 s of wall time. But the whole run of e6360d0 then missed
+miller_third: its 27.7 um plate, hung from the same top edge, lay above
+both taps, which sit 7 and 14 um above the 48 um plate's lower edge, so
+the copy's capacitor was tapped on neither plate and the loop bench found
+no capacitance on the core's f1 in the copy's extraction. Fix: a plate of
+up to 48 um keeps its lower edge, over both taps, and only a larger one
+keeps the top edge and grows down. KLayout XOR, empty on every layer: the
+drawn op-amp against the one before these changes, the miller_third copy
+against its copy at 3435402 (which the run of 9f246a5 caught, 13.6 to
+22.1 degrees), and the miller_triple copy against the one timed above.
 
 9 Open
 ======

@@ -382,15 +382,16 @@ def build(output):
         levels[row] = draw_channel(canvas, router, row, bands[row][1])
 
     # Miller capacitor and nulling resistor
-    # The capacitor keeps its top right corner, 45 um above the pmos rows'
-    # lower edge, and both plates are tapped at fixed heights below it, so a
-    # larger CAP_SIDE grows down and to the left over the rows, inside the
-    # guard rings, and moves neither tap off its plate.
+    # Both plates are tapped 7 and 14 um above cap_y, near the right edge.
+    # A plate of up to 48 um keeps its lower edge at cap_y, over both taps; a
+    # larger one keeps its top edge 45 um above the pmos rows' lower edge and
+    # grows down over the rows, so it stays inside the guard rings. Either
+    # way a change of CAP_SIDE moves neither tap off its plate.
     top_content = y
-    cap_top = bands[3][0] + 45.0
-    cap_y = cap_top - 48.0      # tap reference, the plate's lower edge at 48 um
+    cap_y = bands[3][0] - 3.0
+    cap_top = cap_y + 48.0
     cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
-    canvas.place(cap, CAP_RIGHT - CAP_SIDE, cap_top - CAP_SIDE)
+    canvas.place(cap, CAP_RIGHT - CAP_SIDE, min(cap_y, cap_top - CAP_SIDE))
     out_x = router.spine_at["out"]
     comp_x = router.spine_at["comp"]
     plate_y = cap_y + 7.0
