@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.py from the signoff run of commit 9f246a5.
+.. Written by scripts/datasheet.py from the signoff run of commit d4ac71d.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@
    * - function_typical
      - Rotating average gain error at typical, each polarity
      - -0.2 to 0.2 %
-     - -0.01009 / -0.0101
+     - -0.00999 / -0.00999
      - 
      - 
      - transistors; core extracted flat with its blocks, capacitance only
@@ -23,9 +23,9 @@
    * - gain_error
      - Rotating average gain error over two rotations, each polarity
      - -0.2 to 0.2 %
-     - -0.01009 / -0.0101
+     - -0.00999 / -0.00999
      - -0.01037 / -0.01037
-     - -0.01211 / -0.01212
+     - -0.01213 / -0.01213
      - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - gain_extracted
@@ -39,9 +39,9 @@
    * - held_vs_rotating
      - Mean of the eight held-state gains against the rotating average
      - -0.03 to 0.03 %
-     - 0.00664 / 0.00669
-     - 0.00633 / 0.0063
-     - 0.0076 / 0.0078
+     - 0.00654 / 0.00658
+     - 0.00634 / 0.0063
+     - 0.00761 / 0.00781
      - transistors; core extracted flat with its blocks, capacitance only
      - met
    * - supply_current
@@ -55,17 +55,17 @@
    * - input_offset
      - Input-referred offset before calibration, reported only
      - reported
-     - 0.7 / -0.7
-     - 0.47 / -0.47
+     - 0.69 / -0.69
+     - 0.46 / -0.46
      - 0.92 / -0.92
      - transistors; core extracted flat with its blocks, capacitance only
      - measured (stretch)
    * - gain_error_tight
      - Rotating average gain error, stretch
      - -0.05 to 0.05 %
-     - -0.01009 / -0.0101
+     - -0.00999 / -0.00999
      - -0.01037 / -0.01037
-     - -0.01211 / -0.01212
+     - -0.01213 / -0.01213
      - transistors; core extracted flat with its blocks, capacitance only
      - met (stretch)
    * - held_sigma
@@ -111,9 +111,9 @@
    * - model_agreement
      - Model average gain against the transistors
      - -0.02 to 0.02 %
-     - -0.00128 / -0.00073
+     - -0.00139 / -0.00084
      - -0.00145 / -0.00133
-     - -0.00114 / -0.00026
+     - -0.00113 / -0.00025
      - model against transistors
      - met
    * - logic_bench

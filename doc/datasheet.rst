@@ -126,7 +126,8 @@ Each output drives the converter's 2 pF sampling capacitor through its
 sampling switch. A sample that starts from the other polarity's level
 settles within 0.01 % after the times below, from the closing edge of the
 sampling switch, at +40 mV in one held state (acquisition bench, CI run of
-commit 9f86cc8). The converter must acquire for at least 1.9 us.
+commit d4ac71d, the core extracted flat with its blocks, capacitance
+only). The converter must acquire for at least 1.9 us.
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +140,15 @@ commit 9f86cc8). The converter must acquire for at least 1.9 us.
    * - Acquisition time to 0.01 %
      - 1.64 us
      - 1.89 us
-     - 1.43 us
+     - 1.45 us
 
 The offset is not bounded, because the converter's calibration removes it,
 but the converter's range must hold it. Over 20 mismatch samples at typical
 (held bench, same run) the input-referred offset over the rotation has a
-mean of -0.60 mV, a sigma of 2.01 mV and a largest value of -4.35 mV. The
+mean of 0.39 mV, a sigma of 1.99 mV and a largest value of 4.08 mV. The
 output offset of the worst state, which a converter that samples single
-states sees, has a mean of -4.2 mV, a sigma of 14.1 mV and a largest value
-of -30.5 mV. With +-350 mV of signal at +-50 mV input, the converter needs
+states sees, has a mean of 2.7 mV, a sigma of 14.0 mV and a largest value
+of 28.7 mV. With +-350 mV of signal at +-50 mV input, the converter needs
 a differential range of at least +-400 mV.
 
 2.3 Core macro

@@ -1092,7 +1092,11 @@ and 0.45 V), and no buffer output had moved yet. Fix: the co-simulated
 sequencer's outputs reach their kit buffers with 2 ns edges, as the bench
 clock has; the same deck then ran through to 88 us. The buffers still
 shape every edge that reaches the core, and only the gain bench includes
-the co-simulated sequencer.
+the co-simulated sequencer. In the whole runs of e6360d0 and d4ac71d no
+rotating transient was repeated; the typical ones took 1,847 to 1,911 s
+instead of 2,314 to 2,343 s, but those at slow and fast took 4 to 10 %
+more CPU a time point than with 1 ns edges, on about the same points
+(Section 8.10).
 
 8.9 Tripled Miller capacitor shorted to the drivers
 ---------------------------------------------------
@@ -1124,12 +1128,52 @@ drawn op-amp against the one before these changes, the miller_third copy
 against its copy at 3435402 (which the run of 9f246a5 caught, 13.6 to
 22.1 degrees), and the miller_triple copy against the one timed above.
 
+8.10 Run time after the repairs
+-------------------------------
+
+The whole run of d4ac71d (README, Run time) passed every configuration in
+70 minutes of wall time, within the plan's 75, with 480 CPU-minutes
+against 450, and five of the six gain runs took 35.9 to 40.1 CPU-minutes
+against 35 for one bench run. Against the run of 9f246a5 (494 and 83):
+
+- the fault miller_triple took 15 CPU-minutes instead of 42, and the
+  faults 831 s of wall time instead of 1,712 s (Section 8.9);
+- no rotating transient was repeated, which saved about 470 s in each
+  typical gain run, while those at slow and fast took 74 to 174 s more, 4
+  to 10 % more CPU a time point on about the same points, which the 2 ns
+  edges (Section 8.8) and the machine's spread below share; about 6
+  CPU-minutes less in all;
+- the benches whose decks did not change took more CPU: the held states
+  0.4 to 3 % more a time point on the same points, and the loop, model and
+  seq_gates benches 17, 14 and 9 % more. In the run of e6360d0 between
+  them the held, loop, model and seq_gates benches took 7, 28, 11 and 0 %
+  more than in 9f246a5. The overrun, 30 CPU-minutes or 7 %, lies within
+  this spread between runs of the same decks on this machine, so one run
+  does not show a saving of a few percent.
+
+Where the CPU goes was read once with ngspice's statistics (rusage all
+after the first 3 us of held sample 1 at typical, the power-up, commit
+e6360d0): 771 accepted and 337 rejected time points, 4,351 Newton
+iterations, and of 84.7 s, 66.2 s in loading the devices, 9.6 s in
+factoring and 2.1 s in solving a matrix of 11,494 equations. The cost is
+the evaluation of the core's 1,512 PSP devices, of which the 48 drivers
+hold about 1,150 (24 each); the 9,051 wiring capacitors and the matrix take little (as the
+copies of Section 8.5 showed). The same held transient spends 749 of its
+3,165 time points in its first 3 us, while the supplies ramp and the
+bias starts, and about 262 at each of its seven state changes.
+
+The budget stays on the pending list (cpu_budget). The attempts on it are
+those of Sections 5.4 and 8.5, and in this round the repeats removed
+(8.8) and the fault mended (8.9). What is left is set by the
+specification's 48 drivers and six gain runs and the plan's reltol, as in
+Section 5.4.
+
 9 Open
 ======
 
 Every analog block and the core are drawn, and every row of every
-configuration was met in the whole run of commit 9f246a5 (83 minutes of
-wall time, 494 CPU-minutes). The run time is over the plan's budget for
-eight cores with the drawn core (Section 8.5), and stays on the pending
-list. The fault miller_triple, which that run did not catch, is mended in
-Section 8.9; no whole run has judged it since.
+configuration was met in the whole run of commit d4ac71d, with SIGNOFF
+PASS for all seven configurations and the four planted faults caught (70
+minutes of wall time, 480 CPU-minutes). The CPU of the whole run and of
+one gain run is over the plan's budget for eight cores (Sections 8.5 and
+8.10), and stays on the pending list.

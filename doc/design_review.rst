@@ -454,8 +454,9 @@ is now built, so each finding has its row below.
        extraction before its layout key lands (make slice).
      - the README's run-time table: device counts, slice ratios (0.97 to
        1.03 for each leaf against its schematic, 1.24 for the core against
-       the leaves) and the CPU of the whole run (494 CPU-minutes and 83
-       minutes of wall time, commit 9f246a5, over the budget and on the
+       the leaves) and the CPU of the whole run (480 CPU-minutes and 70
+       minutes of wall time, commit d4ac71d: the wall time within the
+       budget, the CPU and five of the six gain runs over it and on the
        pending list).
    * - P10
      - The first-cut driver needed a tile of at least 17 x 101 um, so two

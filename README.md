@@ -45,23 +45,23 @@ a schematic one, so the column is read from the netlist of each run
 instead.
 
 <!-- results: written by scripts/datasheet.py -->
-Figures of the signoff run of commit 9f246a5; polarity 0 / 1 where a row has both.
+Figures of the signoff run of commit d4ac71d; polarity 0 / 1 where a row has both.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | -0.2 to 0.2 % | -0.01009 / -0.0101 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
-| gain_error | -0.2 to 0.2 % | -0.01009 / -0.0101 | -0.01037 / -0.01037 | -0.01211 / -0.01212 | transistors; core extracted flat with its blocks, capacitance only | met |
+| function_typical | -0.2 to 0.2 % | -0.00999 / -0.00999 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
+| gain_error | -0.2 to 0.2 % | -0.00999 / -0.00999 | -0.01037 / -0.01037 | -0.01213 / -0.01213 | transistors; core extracted flat with its blocks, capacitance only | met |
 | gain_extracted | -0.2 to 0.2 % |  | -0.01037 / -0.01037 |  | transistors; core extracted flat with its blocks, capacitance only | met |
-| held_vs_rotating | -0.03 to 0.03 % | 0.00664 / 0.00669 | 0.00633 / 0.0063 | 0.0076 / 0.0078 | transistors; core extracted flat with its blocks, capacitance only | met |
+| held_vs_rotating | -0.03 to 0.03 % | 0.00654 / 0.00658 | 0.00634 / 0.0063 | 0.00761 / 0.00781 | transistors; core extracted flat with its blocks, capacitance only | met |
 | supply_current | at most 450 uA | 307.99 / 307.99 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
-| input_offset | reported | 0.7 / -0.7 | 0.47 / -0.47 | 0.92 / -0.92 | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
-| gain_error_tight | -0.05 to 0.05 % | -0.01009 / -0.0101 | -0.01037 / -0.01037 | -0.01211 / -0.01212 | transistors; core extracted flat with its blocks, capacitance only | met (stretch) |
+| input_offset | reported | 0.69 / -0.69 | 0.46 / -0.46 | 0.92 / -0.92 | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
+| gain_error_tight | -0.05 to 0.05 % | -0.00999 / -0.00999 | -0.01037 / -0.01037 | -0.01213 / -0.01213 | transistors; core extracted flat with its blocks, capacitance only | met (stretch) |
 | held_sigma | at most 0.03 % | 0.00032421 |  |  | transistors; core extracted flat with its blocks, capacitance only | met |
 | state_sigma | reported | 0.18397 |  |  | transistors; core extracted flat with its blocks, capacitance only | measured (stretch) |
 | linearity | at most 0.05 % | 0.00083 | 0.00095 | 0.00054 | transistors; core extracted flat with its blocks, capacitance only | met |
 | phase_margin | at least 55 deg | 66.268 | 69.523 | 61.322 | transistors; bias, op-amp, polarity multiplexer, ring extracted, capacitance only; bus loads from the core's extraction | met |
 | startup | at most 1 % | 0.0065811 | 0.0065305 | 0.0068003 | transistors; bias, op-amp, polarity multiplexer, switch driver extracted, capacitance only | met |
-| model_agreement | -0.02 to 0.02 % | -0.00128 / -0.00073 | -0.00145 / -0.00133 | -0.00114 / -0.00026 | model against transistors | met |
+| model_agreement | -0.02 to 0.02 % | -0.00139 / -0.00084 | -0.00145 / -0.00133 | -0.00113 / -0.00025 | model against transistors | met |
 | logic_bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 998.69 |  |  | OpenROAD flow | met |
@@ -223,24 +223,24 @@ The IP has the pins below. Digital pins are 1.2 V CMOS levels referred to vss.
 
 The offset is not bounded, because the converter's four-signal calibration
 removes it, but the converter's range must hold it. The held bench gives it
-over the 20 mismatch samples at typical (CI run of commit 9f86cc8, drawn
-cells extracted with capacitance only). The input offset is the mean over
+over the 20 mismatch samples at typical (CI run of commit d4ac71d, the
+core extracted flat with its blocks, capacitance only). The input offset is the mean over
 the eight ring states, which is what the rotating output carries. The
 output offset is that of the state with the largest one, which is what a
 converter that samples single states must hold.
 
 | Figure | Mean | Sigma | Largest of 20 |
 |---|---|---|---|
-| Input-referred offset | -0.60 mV | 2.01 mV | -4.35 mV |
-| Output offset of the worst state | -4.2 mV | 14.1 mV | -30.5 mV |
+| Input-referred offset | 0.39 mV | 1.99 mV | 4.08 mV |
+| Output offset of the worst state | 2.7 mV | 14.0 mV | 28.7 mV |
 
 At +-50 mV the signal spans +-350 mV at the output, so the converter needs
 a differential range of at least +-400 mV, which holds the mean and three
-sigma of the output offset (46 mV).
+sigma of the output offset (45 mV).
 
 The converter's sampling capacitor of 2 pF, precharged to the other output
 polarity's level, settles within 0.01 % after 1.64 us at typical, 1.89 us
-at slow and 1.43 us at fast (acquisition bench, same run, at +40 mV), so
+at slow and 1.45 us at fast (acquisition bench, same run, at +40 mV), so
 the converter must acquire for at least 1.9 us.
 
 ## Run time
@@ -273,38 +273,46 @@ without it, side by side.
 | polarity multiplexer drawn | 365 s | 365 s | 1.00 |
 | core drawn, against the leaves without wiring between them (commit ed18dbf) | 440 s | 355 s | 1.24 |
 
-The whole `make test` of commit 9f246a5 (`/usr/bin/time bash .ci/run` in
-a fresh clone on eight cores, with an empty HOME and CI=true) took 494
-minutes of CPU (29,533 s user and 122 s system) and 83 minutes of wall
-time. It ended with exit 2: every row of every configuration was met and
-SIGNOFF PASS was given for vitora_bias, vitora_core, vitora_opamp,
-vitora_polmux, vitora_ring and vitora_swdrv, but vitora failed its faults
-check, because miller_triple no longer takes model_tau past its bound
-(signoff/pending). The run is over the plan's budget for eight cores (450
-CPU-minutes, 75 minutes of wall time, 35 CPU-minutes for one bench run),
-because the extracted core costs about a quarter more CPU in every bench
-that simulates it (design notes, Section 8.5). The benches took the
-CPU-minutes below, summed over the wall time of their run folders (each
-run is one ngspice thread).
+The whole `make test` of commit d4ac71d (`/usr/bin/time bash .ci/run` in
+a fresh clone on eight cores, with an empty HOME and CI=true) took 480
+minutes of CPU (28,679 s user and 127 s system) and 70 minutes of wall
+time. It ended with exit 0: every row of every configuration was met, the
+four planted faults were caught, and SIGNOFF PASS was given for vitora,
+vitora_bias, vitora_core, vitora_opamp, vitora_polmux, vitora_ring and
+vitora_swdrv. The wall time is within the plan's budget for eight cores
+(75 minutes), but the CPU is not (450 minutes), nor are five of the six
+gain runs (35 CPU-minutes for one bench run), because the extracted
+core costs about a quarter more CPU in every bench that simulates it
+(design notes, Sections 8.5 and 8.10; pending list, cpu_budget). The
+benches took the CPU-minutes below, summed over the wall time of their run
+folders (each run is one ngspice thread). The spans also hold each run's
+start and its reading of the results, so they add up to 489 minutes, more
+than the 480 that time measured for the whole run.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| gain | 6 | 234 | 45.7 |
-| held | 20 | 109 | 6.8 |
-| loop | 3 | 20 | 8.5 |
-| linearity | 3 | 17 | 6.1 |
-| seq_gates | 3 | 15 | 5.1 |
-| model | 3 | 14 | 4.9 |
-| acquisition | 3 | 8 | 2.9 |
-| startup | 3 | 6 | 2.1 |
-| core_gain (vitora_core) | 3 | 6 | 2.3 |
-| flow | 1 | 1 | 1.4 |
-| every other bench of the seven configurations | 28 | 5 | 0.3 |
-| faults, extraction and layout checks, by difference | | 60 | |
+| gain | 6 | 230 | 41.6 |
+| held | 20 | 113 | 6.9 |
+| loop | 3 | 24 | 9.7 |
+| linearity | 3 | 18 | 6.7 |
+| seq_gates | 3 | 16 | 5.7 |
+| model | 3 | 15 | 5.5 |
+| acquisition | 3 | 9 | 3.0 |
+| startup | 3 | 7 | 2.4 |
+| core_gain (vitora_core) | 3 | 5 | 1.9 |
+| flow | 1 | 2 | 1.8 |
+| every other bench of the seven configurations | 23 | 5 | 0.5 |
+| faults: miller_third (loop), miller_triple (model), startup_open (startup), onehot_no_reset (sequencer) | 10 | 45 | 9.4 |
 
-A gain run took 1,543 to 2,343 s for its rotating transient and 281 to
-514 s for its held states (held_cpu_s and rotating_cpu_s as printed). At
-typical the rotating transient was repeated once at a tighter reltol at
-both polarities (design notes, Section 8.8), and the held states of the
-fast run at polarity 1 once.
+A gain run took 1,693 to 2,069 s for its rotating transient and 288 to
+537 s for its held states (held_cpu_s and rotating_cpu_s as printed), 33 to
+40 CPU-minutes in all. No rotating transient was repeated; the held states
+of the fast run at polarity 1 were repeated once at a tighter reltol, as in
+the runs of 9f246a5 and e6360d0. Against the run of 9f246a5, the held
+states took the same time points and 0.4 to 3 % more CPU a point; the
+rotating transients, now with 2 ns edges on the sequencer's outputs
+(design notes, Section 8.8), took about the same points and 4 to 10 % more
+CPU a point at slow and fast, and 19 % fewer points at typical, where none
+was repeated; and the loop, model and seq_gates benches, whose decks did
+not change, took 17, 14 and 9 % more CPU (design notes, Section 8.10).
 
