@@ -903,8 +903,9 @@ changes the schematic line and the drawn side together, so the patched copy
 still matches in LVS and its layouts are built again (build = "make -B
 gds"). miller_third draws 27.7 um (1.16 pF), and miller_triple 83 um
 (10.3 pF), which then grew past the cell's top edge over nothing else and
-broke only the kit's largest-MIM rule in its copy (since Section 8.9 the
-capacitor keeps its top right corner instead). In copies with the key set, at
+broke only the kit's largest-MIM rule in its copy (since Section 8.9 a
+plate larger than 48 um keeps its top edge instead and grows down). In
+copies with the key set, at
 slow (signoff sim, commit 5ddafd5), miller_third took the loop bench's
 margin to 21.7 degrees (unpatched 69.2) and miller_triple took model_tau to
 945 ns (unpatched 303 ns), with the op-amp and the ring extracted with
@@ -1157,8 +1158,8 @@ e6360d0): 771 accepted and 337 rejected time points, 4,351 Newton
 iterations, and of 84.7 s, 66.2 s in loading the devices, 9.6 s in
 factoring and 2.1 s in solving a matrix of 11,494 equations. The cost is
 the evaluation of the core's 1,512 PSP devices, of which the 48 drivers
-hold about 1,150 (24 each); the 9,051 wiring capacitors and the matrix take little (as the
-copies of Section 8.5 showed). The same held transient spends 749 of its
+hold about 1,150 (24 each); the 9,051 wiring capacitors and the matrix
+take little (as the copies of Section 8.5 showed). The same held transient spends 749 of its
 3,165 time points in its first 3 us, while the supplies ramp and the
 bias starts, and about 262 at each of its seven state changes.
 
