@@ -294,12 +294,12 @@ state line.
      - about 0.2 %
      - at most 0.6 %, three times that sigma
    * - Input-referred offset
-     - -0.6 mV, sigma 2.0 mV over mismatch
-     - within +-6.6 mV (the mean and three sigma), removed by the
+     - 0.39 mV, sigma 1.99 mV over mismatch (Section 2.2)
+     - within +-6.4 mV (the mean and three sigma), removed by the
        converter's calibration
    * - Output offset of any one held state
-     - -4.2 mV, sigma 14.1 mV for the worst state
-     - within +-47 mV
+     - 2.7 mV, sigma 14.0 mV for the worst state (Section 2.2)
+     - within +-45 mV
 
 The rotating gain is read with test low, as the mean output over a whole
 number of rotations (eight clocks each) at +40 and -40 mV.
