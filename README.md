@@ -287,7 +287,11 @@ core costs about a quarter more CPU in every bench that simulates it
 benches took the CPU-minutes below, summed over the wall time of their run
 folders (each run is one ngspice thread). The spans also hold each run's
 start and its reading of the results, so they add up to 489 minutes, more
-than the 480 that time measured for the whole run.
+than the 480 that time measured for the whole run. The whole `make test`
+of commit 795bee8, which changed only the datasheet's tester table, ran the
+same way and took 468 minutes of CPU (27,974 s user and 131 s system) and
+68 minutes of wall time, with exit 0 and SIGNOFF PASS for all seven
+configurations.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
