@@ -291,7 +291,12 @@ than the 480 that time measured for the whole run. The whole `make test`
 of commit 795bee8, which changed only the datasheet's tester table, ran the
 same way and took 468 minutes of CPU (27,974 s user and 131 s system) and
 68 minutes of wall time, with exit 0 and SIGNOFF PASS for all seven
-configurations.
+configurations. Its longest bench run, the gain run at slow and polarity
+0, spent 2,252 s of ngspice CPU (1,940 s rotating and 312 s held, as
+printed). Against the budget for two cores in the plan's Section 12.1
+(200 CPU-minutes for the whole run, 20 for one bench run and 30 minutes of
+wall time on eight cores), all three figures (468, 37.5 and 68 minutes)
+are over, and cpu_budget stays on the pending list.
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
